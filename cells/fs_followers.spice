@@ -1,0 +1,67 @@
+* fs_followers: main and replica class-A source followers
+.subckt fs_followers GN GP VCM FN FP RN RP IBN IBP VDD VSS
+
+* NMOS follower, 8 main and 4 replica units
+* W 24u L 0.2u: weak inversion for gm at 50u, L past the reverse short-channel bump
+* for the lowest VGS, and 38 um2 per main device for about 1.1 mV main-to-replica sigma
+xmn1 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xmn2 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xmn3 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xmn4 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xmn5 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xmn6 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xmn7 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xmn8 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xrn1 VDD VCM RN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xrn2 VDD VCM RN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xrn3 VDD VCM RN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+xrn4 VDD VCM RN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+
+* NMOS sinks, 8 main and 4 replica units
+* W 40u L 1u: deep weak inversion holds vdss near its 0.1 V floor
+xsn1 FN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xsn2 FN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xsn3 FN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xsn4 FN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xsn5 FN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xsn6 FN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xsn7 FN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xsn8 FN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xtn1 RN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xtn2 RN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xtn3 RN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+xtn4 RN IBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+
+* PMOS follower, well on source, 8 main and 4 replica units
+* W 40u L 0.13u: minimum L for the least gate charge per W/L. A wider device lowers
+* VSG at slow and cold, but its gate charge, fed through the source and switch
+* resistance, makes the output ring after a swap flip. We hold 320u per main device
+* and accept VSG + vdss near 0.52 V at slow and cold.
+xmp1 VSS GP FP FP sg13_lv_pmos w=40u l=0.13u ng=8
+xmp2 VSS GP FP FP sg13_lv_pmos w=40u l=0.13u ng=8
+xmp3 VSS GP FP FP sg13_lv_pmos w=40u l=0.13u ng=8
+xmp4 VSS GP FP FP sg13_lv_pmos w=40u l=0.13u ng=8
+xmp5 VSS GP FP FP sg13_lv_pmos w=40u l=0.13u ng=8
+xmp6 VSS GP FP FP sg13_lv_pmos w=40u l=0.13u ng=8
+xmp7 VSS GP FP FP sg13_lv_pmos w=40u l=0.13u ng=8
+xmp8 VSS GP FP FP sg13_lv_pmos w=40u l=0.13u ng=8
+xrp1 VSS VCM RP RP sg13_lv_pmos w=40u l=0.13u ng=8
+xrp2 VSS VCM RP RP sg13_lv_pmos w=40u l=0.13u ng=8
+xrp3 VSS VCM RP RP sg13_lv_pmos w=40u l=0.13u ng=8
+xrp4 VSS VCM RP RP sg13_lv_pmos w=40u l=0.13u ng=8
+
+* PMOS sources, 8 main and 4 replica units
+* W 60u L 0.5u: deep weak inversion for vdss near 0.1 V
+xsp1 FP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xsp2 FP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xsp3 FP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xsp4 FP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xsp5 FP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xsp6 FP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xsp7 FP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xsp8 FP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xtp1 RP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xtp2 RP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xtp3 RP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xtp4 RP IBP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+.ends fs_followers

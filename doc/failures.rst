@@ -1,0 +1,135 @@
+Design failures
+===============
+
+Each note names the failure, its cause and the fix. Figures come from schematic
+runs of the named bench unless a note says otherwise.
+
+Follower pair and reference
+---------------------------
+
+PMOS follower too wide for the swap flip
+   At slow and cold the PMOS threshold is near 0.5 V, and PSP's VDSAT never
+   falls below about 0.1 V, so VSG + VDSAT of 0.48 V took 1280 um of
+   minimum-length PMOS per follower. Its gate charge behind the 5 kOhm source
+   and the swap switch rang with the output pole, and a +/-83 mV flip left
+   4.5 mV of error 12 ns later (0.84 mV allowed). Error against width at slow
+   and cold: 320 um 0.45 mV, 480 um 1.45 mV, 1280 um 4.5 mV. We use 320 um
+   (eight 40 um units) and accept VSG + VDSAT of 0.517 V at slow and cold
+   (headroom bench). That meets the specification's 0.54 V but not the 0.48 V
+   design target, so the -RNEG point shows 1.3 mV of error there instead of
+   0.35 mV.
+
+NMOS beta multiplier spread twice over corners
+   The kit's NMOS has a large weak-inversion DIBL (gds/Id near 1/V at 1 um), so
+   the mirror device, at a larger VDS than its diode, ran at an effective ratio
+   that moved with the corner. The core is now a PMOS beta multiplier, whose
+   DIBL is small, over a cascoded NMOS mirror.
+
+NMOS sink ratio still drifts
+   The IBN diode sits at its own VGS while the sinks sit at FN, and the same DIBL
+   moves their ratio from -4% to +21% over corners. A cascode leaves no room at
+   slow and cold. The diode is 10% wider to centre the typical corner, and the
+   drift stays.
+
+Flattening the bias current made a second stable state
+   An rppd across the PMOS diode flattened the current over temperature on
+   paper, but the reference then had a stable low-current state that the
+   start-up capacitor left it in. The branch was dropped, so the reference holds
+   gm, and the follower current moves from 0.8 to 1.4 times its typical value.
+
+Start-up measured on the wrong current
+   Measured on the followers' bias, start-up took 2.0 to 2.4 us because that
+   current waits for VCM behind its 15 pF decoupling. The startup row now
+   follows the reference's own supply current (0.58 to 0.87 us), and the bench
+   prints the followers' settling as ``bias_settle_us`` beside it.
+
+CDAC
+----
+
+Operating point lost at the slow corner
+   Decks holding fs_iref failed their operating point at slow and cold once the
+   CDAC hung on VCMT, because gmin stepping does not find the high-impedance
+   divider taps. Every deck with the reference sets ``.nodeset`` on VCM and VCMT
+   at their nominal values.
+
+Top-plate switch too small
+   A first cut of 16 um PMOS and 4 um NMOS (about 830 Ohm at slow and cold) left
+   the top plates 4.7 mV apart 12 ns after a late swap flip, about 15 mV at the
+   follower outputs, because a bottom-plate step kicks the top plates and their
+   charge returns only through this switch. It is now a 128 um PMOS with its
+   well on VCMT (65 Ohm) and a 16 um NMOS, which leaves about 0.25 mV.
+
+Track switches with a dead zone near 0.6 V
+   CMOS gates driven from VDD conduct poorly near 0.6 V at slow and cold, which is
+   where FN and FP both sit at full scale. The bottom-plate drivers run from
+   VREF, and both sections are CMOS (FN 64 um NMOS and 16 um PMOS, FP 48 um NMOS
+   and 96 um PMOS), 19 to 310 Ohm over the range at slow and cold. Their
+   distortion, not their settling, sets the width: half the width costs about
+   3 dB of SNDR in an estimate from RON alone.
+
+Break-before-make gap too short
+   With minimum-length delay inverters the gap was 0.2 ns at the typical corner
+   and shrank at the fast corner. One pair of 0.5 um inverters in each request
+   path gives 0.42 ns (fast and hot) to 0.54 ns (slow and cold).
+
+Fixed-cap switches closing before the bit switches
+   Driven straight from the convert enable, the fixed caps reached their rails
+   before the bits, and floating bit nodes were coupled to -0.16 V. Their gates
+   now go through one inverter, the same depth as the bit gates.
+
+CX not equal to CM at the capacitor corners
+   CX built from large squares has less edge than the unit array, and the edge
+   capacitance does not follow the wcs and bcs corners, so CX and CM differed by
+   0.3%, about 2.5 mV of level-shift residue. CX is now ten strips whose area and
+   perimeter both equal those of one CM section.
+
+Settle bench reference that skipped a conversion
+   A reference copy that tracked through a skipped conversion kept VCM and VCMT
+   15 to 24 mV away from the case copy and showed 1 to 2 mV of false error. Both
+   copies now run the same frames in step, and the reference gets its final
+   input one frame early.
+
+Converter
+---------
+
+No operating point for the whole converter
+   The dc bench's operating point failed in every stepping method, because the
+   CDAC's top plates float while SMP is low and the logic starts at zero. Every
+   simulation now runs with ``rshunt=1e12``, a 1 TOhm path from each node to
+   ground.
+
+VCM pulled down by the top plates
+   The first whole-converter run at the typical corner gave codes about 3 LSB
+   short in magnitude at every small input (code error 3.2 LSB). The top plates
+   come back from each conversion below VCMT and take about 0.6 pC from it when
+   they reconnect, so VCMT settled 70 mV low, and VCM, a tap of the same string,
+   followed it to 0.53 V. The offset frames tie all four follower gates to that
+   VCM, but normal frames drive the main pair from the input at 0.6 V while the
+   replicas stay on VCM, so the estimate missed the pair's gain difference times
+   70 mV. VCM now has a divider string of its own, and VCM and the input common
+   mode agree to a fraction of a millivolt.
+
+Swap comparator kick at the sampling edge
+   With VCM mended, a bench frame with swap strobes still sampled 1.8 mV more
+   at the top plates (about 2 LSB of magnitude) than the same frame without
+   them. The swap comparator's reset kicks both inputs by 40 to 75 mV, and the
+   last reset came 7.8 ns before the sampling edge, too soon for the 5 kOhm
+   source to recover. The last strobe is now held high through cycle 8, so its
+   reset comes after TRK has opened the input switches. The difference fell to
+   0.04 mV.
+
+No operating point for the power bench
+   With the conversion control as 485 standard cells of transistors, the power
+   bench found no operating point at the typical corner. Gmin and source
+   stepping failed, and the transient fallback ran for 45 minutes and then
+   failed with the timestep too small. That run released the reset after the
+   operating point. With the reset held low through it, so that every register
+   has a defined state, source stepping had still not converged after 8 minutes.
+   The power row has no figure yet and stays open. The bench is limited to 30 minutes so that the failure stays short.
+
+Planted faults that the rows did not see
+   Two candidate slips were tried before the planted fault was chosen, and both
+   passed every row. With the main PMOS follower's well on VDD in place of its
+   source, FP sits within 40 mV of VDD, so body effect moved the headroom by only
+   14 mV. With the start-up capacitor on VDD in place of VSS, the reference still
+   started in 0.74 us at the typical corner.

@@ -1,0 +1,1 @@
+"""Figures of the fagus-swap benches, computed from what the decks write."""

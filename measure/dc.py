@@ -1,0 +1,121 @@
+"""Codes of the DC bench, and their error against a best-fit gain through zero.
+
+The deck writes one table (wrdata with a single time column and vector names):
+the applied differential input, SMP, DVALID and DOUT9..DOUT0. Each DVALID pulse
+gives one code, read a few nanoseconds after its rising edge, and belongs to the
+input applied at the last falling edge of SMP before it. Inputs of 0.75 V or more
+in magnitude are the full-scale points and are kept out of the gain fit.
+"""
+
+import sys
+
+from measure.logfile import MeasureError, main
+
+BITS = 10
+FULL_SCALE_SPLIT_V = 0.75
+READ_DELAY_S = 3e-9
+NOMINAL_LSB_V = 1.85e-3
+
+
+def read_table(path):
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text(errors="replace").split("\n")
+    names = lines[0].split()
+    if not names or names[0].lower() != "time":
+        raise MeasureError(f"{path}: the first line names no columns")
+    columns = {name.lower(): [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            for name, word in zip(columns, words):
+                columns[name].append(float(word))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    return columns
+
+
+def column(table, *names):
+    for name in names:
+        if name in table:
+            return table[name]
+    raise MeasureError(f"the table has no column {names[0]}")
+
+
+def rising(values, threshold):
+    return [index for index in range(1, len(values)) if values[index - 1] < threshold <= values[index]]
+
+
+def falling(values, threshold):
+    return [index for index in range(1, len(values)) if values[index - 1] >= threshold > values[index]]
+
+
+def index_at(times, moment):
+    for index, time in enumerate(times):
+        if time >= moment:
+            return index
+    raise MeasureError(f"the table ends before {moment:.4g} s")
+
+
+def twos_complement(bits):
+    value = sum(bit << position for position, bit in enumerate(reversed(bits)))
+    return value - (1 << len(bits)) if bits[0] else value
+
+
+def conversions(table):
+    """[(input volts, code)] in the order converted."""
+    times = column(table, "time")
+    valid = column(table, "v(dvalid)", "dvalid")
+    strobe = column(table, "v(smp)", "smp")
+    applied = column(table, "v(vd)", "vd")
+    bits = [column(table, f"v(dout{bit})", f"dout{bit}") for bit in reversed(range(BITS))]
+    high = max(valid)
+    if high <= 0:
+        raise MeasureError("DVALID never rose")
+    threshold = high / 2
+    samples = falling(strobe, threshold)
+    found = []
+    for edge in rising(valid, threshold):
+        before = [index for index in samples if index < edge]
+        if not before:
+            raise MeasureError(f"no sampling edge before the conversion at {times[edge]:.4g} s")
+        read = index_at(times, times[edge] + READ_DELAY_S)
+        code = twos_complement([int(bit[read] >= threshold) for bit in bits])
+        found.append((applied[before[-1]], code))
+    if not found:
+        raise MeasureError("DVALID never rose")
+    return found
+
+
+def code_error(points):
+    """Gain through zero fitted to the DC points, and the largest error in LSB."""
+    if len(points) < 2 or not any(volts > 0 for volts, _ in points) or not any(volts < 0 for volts, _ in points):
+        raise MeasureError(f"{len(points)} DC points do not span both sides of zero")
+    gain = sum(volts * code for volts, code in points) / sum(volts * volts for volts, _ in points)
+    return gain, max(abs(code - gain * volts) for volts, code in points)
+
+
+def figures(folder):
+    found = conversions(read_table(folder / "dc_codes.txt"))
+    inner = [(volts, code) for volts, code in found if abs(volts) < FULL_SCALE_SPLIT_V]
+    outer = [(volts, code) for volts, code in found if abs(volts) >= FULL_SCALE_SPLIT_V]
+    gain, error = code_error(inner)
+    if not outer:
+        raise MeasureError("no full-scale point was converted")
+    for volts, code in found:
+        print(f"input {volts:+.4f} V gives code {code:+d}, {code - gain * volts:+.2f} LSB from the fit")
+    return {
+        "code_error_lsb": error,
+        "fullscale_error_lsb": max(abs(code - gain * volts) for volts, code in outer),
+        "gain_codes_per_v": gain,
+        "gain_error_pct": 100 * (gain * NOMINAL_LSB_V - 1),
+        "conversions": len(found),
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main(figures))
