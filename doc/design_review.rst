@@ -86,7 +86,7 @@ switches open. Neither has had a review of its own yet.
        followers unbiased, and the estimate is about half what it should be.
      - serious
      - Eight discarded frames (4 us) run after reset, before the offset frames.
-       The datasheet asks that RST_N stays low until the supply is valid.
+       The README asks that RST_N stays low until the supply is valid.
      - The dc bench, which converts only after the discarded and offset frames
        from a reset at time zero, and the startup row. A bench that releases
        reset during the supply ramp is not written yet.

@@ -60,6 +60,12 @@ Verilog, Yosys with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`.
 signed off. Until every row is met, the run ends in `SIGNOFF OPEN` with the open
 items listed in `signoff/pending`.
 
+Hold RST_N low until the supply is valid. After reset the converter discards
+eight frames while the bias settles, then averages eight offset frames, so the
+first DVALID comes about 8.5 us after RST_N rises, at the end of the seventeenth
+frame. CAL repeats the offset frames, without the discarded ones, from the next
+frame on.
+
 Two commands do all the set-up on a fresh machine:
 
 ```
