@@ -26,7 +26,7 @@ build/logic/fs_sar_cells.spice: rtl/fs_sar.sv scripts/synth.ys scripts/cells_to_
 # the eight DC inputs at the typical corner, with their codes
 dc: all
 	signoff sim $(CONFIG) dc --corner tt
-	cat build/signoff/*/spec/dc/*/post.log 2>/dev/null | grep '^input' || true
+	grep -h "^input" build/signoff/fagus_swap.sim.dc/spec/dc/tt/post.log
 
 measure-tests:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
