@@ -25,7 +25,7 @@ build/logic/fs_sar_cells.spice: rtl/fs_sar.sv scripts/synth.ys scripts/cells_to_
 
 # the eight DC inputs at the typical corner, with their codes
 dc: all
-	signoff sim $(CONFIG) dc --corner tt
+	signoff sim $(CONFIG) dc --corner tt --samples 0
 	grep -h "^input" build/signoff/fagus_swap.sim.dc/spec/dc/tt/post.log
 
 measure-tests:
