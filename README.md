@@ -63,8 +63,8 @@ items listed in `signoff/pending`.
 Hold RST_N low until the supply is valid. After reset the converter discards
 eight frames while the bias settles, then averages eight offset frames, so the
 first DVALID comes about 8.5 us after RST_N rises, at the end of the seventeenth
-frame. CAL repeats the offset frames, without the discarded ones, from the next
-frame on.
+frame. CAL, seen by cycle 30 of a frame, repeats the offset frames (without the
+discarded ones) from the frame after.
 
 Two commands do all the set-up on a fresh machine:
 
