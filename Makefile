@@ -7,12 +7,17 @@ CONFIG = signoff/fagus_swap.toml
 
 all: rtl synth
 
-# conversion control for d_cosim
-rtl: build/rtl/fs_sar.vvp
+# conversion control for d_cosim, as built and without the discarded frames for
+# benches that start from a settled operating point
+rtl: build/rtl/fs_sar.vvp build/rtl/fs_sar_settled.vvp
 
 build/rtl/fs_sar.vvp: rtl/fs_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/fs_sar_settled.vvp: rtl/fs_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -P fs_sar.DISCARD_FRAMES=0 -o $@ $<
 
 # conversion control on the kit's cells, for the power bench
 synth: build/logic/fs_sar_cells.spice

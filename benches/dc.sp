@@ -35,7 +35,7 @@ rminus vinn_source vinn 5k
 * latch can stop the operating point under mismatch.
 .nodeset v(cmp)=0 v(xadc.cmpb)={vdd} v(xadc.swpb)=0 v(swp)={vdd}
 
-xadc vinp vinn vref trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 swp cmp vdd vss fs_adc
+xadc vinp vinn vref trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 swp cmp vcm vdd vss fs_adc
 
 * conversion control
 aread [clock reset_n cal swp cmp] [dclock dreset_n dcal dswp dcmp] reader

@@ -1,18 +1,22 @@
 * fagus-swap converter core: analog blocks and estimated wire loads
-.subckt fs_adc VINP VINN VREF TRK SMP CKS CKC SHORT DAC9 DAC8 DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 SWP CMP VDD VSS
+.subckt fs_adc VINP VINN VREF TRK SMP CKS CKC SHORT DAC9 DAC8 DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 SWP CMP VCM VDD VSS
 
 * bias and common-mode taps
+* VCM is the driver's common-mode target. The replica gates and the offset-frame
+* ties take the input's own common mode from CMS, so that the followers see the
+* same gate common mode in offset and normal frames.
 xiref IBN IBP VCM VCMT VREF VDD VSS fs_iref
+xcmsense VINP VINN CMS VSS fs_cmsense
 
 * swap decision and routing
 * The swap comparator only needs the sign, so its pair is a third of the main one,
 * which still holds its offset sigma near 2 mV at 0.6 V.
 xswapcmp VINP VINN CKS SWPB SWP VDD VSS fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
-xswap VINP VINN VCM GN GP SWP TRK SHORT VDD VSS fs_swap
+xswap VINP VINN CMS GN GP SWP TRK SHORT VDD VSS fs_swap
 
 * buffer pair and replicas
-xfollow GN GP VCM FN FP RN RP IBN IBP VDD VSS fs_followers
+xfollow GN GP CMS FN FP RN RP IBN IBP VDD VSS fs_followers
 
 * sampling DAC
 xcdac FN FP RN RP VCMT VREF TOPP TOPN TRK SMP DAC9 DAC8 DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 VDD VSS fs_cdac
@@ -31,6 +35,7 @@ cw_rp RP VSS 40f
 cw_topp TOPP VSS 15f
 cw_topn TOPN VSS 15f
 cw_vcm VCM VSS 20f
+cw_cms CMS VSS 20f
 cw_vcmt VCMT VSS 30f
 cw_swp SWP VSS 10f
 cw_cmp CMP VSS 5f

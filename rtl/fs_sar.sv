@@ -33,6 +33,11 @@ module fs_sar #(
     Normal
   } mode_t;
 
+  // A count of zero skips that kind of frame after reset, so a bench that starts
+  // from a settled operating point can go straight to the offset frames.
+  localparam mode_t FirstMode = DISCARD_FRAMES > 0 ? Discard : OFFSET_FRAMES > 0 ? Offset : Normal;
+  localparam int FirstFrames = DISCARD_FRAMES > 0 ? DISCARD_FRAMES - 1 : OFFSET_FRAMES > 0 ? OFFSET_FRAMES - 1 : 0;
+
   logic [4:0] cycle;
   mode_t mode;
   logic [3:0] frames_left;
@@ -58,7 +63,7 @@ module fs_sar #(
     if (mode != Normal && frames_left != 0) begin
       next_mode = mode;
       next_frames_left = frames_left - 4'd1;
-    end else if (mode == Discard || calibrate) begin
+    end else if (OFFSET_FRAMES > 0 && (mode == Discard || calibrate)) begin
       next_mode = Offset;
       next_frames_left = 4'(OFFSET_FRAMES - 1);
     end
@@ -68,8 +73,8 @@ module fs_sar #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycle <= '0;
-      mode <= Discard;
-      frames_left <= 4'(DISCARD_FRAMES - 1);
+      mode <= FirstMode;
+      frames_left <= 4'(FirstFrames);
       cal_seen <= 1'b0;
     end else begin
       cycle <= cycle + 5'd1;
@@ -122,7 +127,7 @@ module fs_sar #(
 
   // SHORT holds for a whole offset frame and is set before TRK rises
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) short <= 1'b1;
+    if (!rst_n) short <= FirstMode != Normal;
     else if (cycle == 5'd30) short <= (next_mode != Normal);
   end
 
