@@ -3,13 +3,14 @@ PYTHON ?= python3
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG = signoff/fagus_swap.toml
 
-.PHONY: all rtl synth dc test measure-tests signoff comparator clean
+.PHONY: all rtl synth layout dc test measure-tests signoff comparator crossings modes clean
 
-all: rtl synth
+all: rtl synth layout
 
-# conversion control for d_cosim, as built and without the discarded frames for
-# benches that start from a settled operating point
-rtl: build/rtl/fs_sar.vvp build/rtl/fs_sar_settled.vvp
+# conversion control for d_cosim: as built, without the discarded frames for
+# benches that start from a settled operating point, and starting with a normal
+# frame for the power bench
+rtl: build/rtl/fs_sar.vvp build/rtl/fs_sar_settled.vvp build/rtl/fs_sar_normal.vvp
 
 build/rtl/fs_sar.vvp: rtl/fs_sar.sv
 	mkdir -p build/rtl
@@ -19,14 +20,33 @@ build/rtl/fs_sar_settled.vvp: rtl/fs_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -P fs_sar.DISCARD_FRAMES=0 -o $@ $<
 
-# conversion control on the kit's cells, for the power bench
-synth: build/logic/fs_sar_cells.spice
+build/rtl/fs_sar_normal.vvp: rtl/fs_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -P fs_sar.DISCARD_FRAMES=0 -P fs_sar.OFFSET_FRAMES=0 -o $@ $<
 
-build/logic/fs_sar_cells.spice: rtl/fs_sar.sv scripts/synth.ys scripts/cells_to_spice.py
+# the drawn core, from the kit's PCells, and its extraction with the fingers merged
+DRAWN = fs_followers fs_swap
+
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.extracted.spice)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd output=$@
+
+build/layout/%.extracted.spice: build/layout/%.gds scripts/merge_fingers.py cells/%.spice
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice cells/$*.spice $@
+
+# conversion control on the kit's cells, as built and as the power bench runs it
+synth: build/logic/fs_sar_cells.spice build/logic/fs_sar_normal_cells.spice
+
+build/logic/fs_sar.json build/logic/fs_sar_normal.json &: rtl/fs_sar.sv scripts/synth.ys
 	mkdir -p build/logic
 	cp $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/logic/typ.lib
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth.ys
-	$(PYTHON) scripts/cells_to_spice.py build/logic/fs_sar.json $(KIT_CELLS)/spice/sg13g2_stdcell.spice fs_sar $@
+
+build/logic/%_cells.spice: build/logic/%.json scripts/cells_to_spice.py
+	$(PYTHON) scripts/cells_to_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice fs_sar $@
 
 # the eight DC inputs at the typical corner, with their codes
 dc: all
@@ -51,8 +71,21 @@ test: measure-tests signoff
 
 # comparator and swap switch figures at slow and cold, with mismatch
 comparator:
-	signoff sim $(CONFIG) comparator swap_ron --corner ss_cold
-	signoff sim $(CONFIG) comparator --corner ss_cold --samples 30
+	signoff sim $(CONFIG) comparator swap_ron --corner ss_cold --out build/sweeps/comparator
+	signoff sim $(CONFIG) comparator --corner ss_cold --samples 30 --out build/sweeps/comparator_mismatch
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS = ss_hot,ff_hot_low,ff_cold_high,tt_passive_wcs,tt_passive_bcs,ss_cold_cap_bcs,ff_hot_cap_wcs
+
+crossings: all
+	signoff sim sweeps/crossings.toml swap_ron headroom startup dip cdac comparator --corner $(CROSSINGS) \
+	  --samples 0 --out build/sweeps/crossings
+
+# whole-converter runs at the typical corner: input common mode 20 mV either side,
+# one input held for four frames, and reset during the supply ramp with overload frames
+modes: all
+	signoff sim $(CONFIG) dc --corner tt --samples 0 --at cm=0.58,0.62 --out build/sweeps/common_mode
+	signoff sim $(CONFIG) hold ramp --corner tt --samples 0 --out build/sweeps/modes
 
 clean:
 	rm -rf build

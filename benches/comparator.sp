@@ -82,10 +82,11 @@ let swapenergy = 0
 let swapoffset = 0
 
 * main comparator at its common-mode ends and middle
-set names = ( low mid high )
-set levels = ( 0.55 0.72 0.90 )
+* VCMT droops with the previous code, so the top plates reach 0.48 V at slow and cold.
+set names = ( bottom low mid high )
+set levels = ( 0.48 0.55 0.72 0.90 )
 alterparam mainon=1
-foreach index 1 2 3
+foreach index 1 2 3 4
   set name = $names[$index]
   set level = $levels[$index]
   alterparam vcm=$level
@@ -138,7 +139,7 @@ foreach index 1 2 3
     echo "Error: no integration window at $level V"
   end
   meas tran supply avg i(vddm) from=17.625n to=48.875n > /dev/null
-  if $index = 2
+  if $index = 3
     let mainenergy = -supply*vddv*period
   end
 
@@ -166,7 +167,7 @@ foreach index 1 2 3
   alterparam source=500
 end
 echo "noise_uv = $&noisemax"
-echo "noise_uv is a .noise estimate, input pair over the integration window, worst of the three levels"
+echo "noise_uv is a .noise estimate, input pair over the integration window, worst of the four levels"
 alterparam mainon=0
 alterparam step=0
 alterparam level=0

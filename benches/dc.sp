@@ -1,7 +1,7 @@
-fagus-swap dc: whole converter, offset frames, then eight DC inputs and two full-scale points
+fagus-swap dc: whole converter, offset frames, then eight DC inputs, a late sign change and two full-scale points
 
 .include ../cells/fs_adc.spice
-.param vdd=1.2 vref=1.2
+.param vdd=1.2 vref=1.2 cm=0.6
 
 * supplies, reference through its source impedance
 vsupply vdd 0 {vdd}
@@ -17,20 +17,23 @@ vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
 rreset reset_source reset_n 100
 vcal cal 0 0
 
-* Input i is converted in frame 16 + i, after eight discarded and eight offset
-* frames. It changes in cycle 20 of the frame before, while the follower gates hold.
-vdiff vd 0 pwl(0 0 7809.688n 0 7810.688n 0.7 8309.688n 0.7 8310.688n -0.7 8809.688n -0.7 8810.688n 0.35
-+ 9309.688n 0.35 9310.688n -0.35 9809.688n -0.35 9810.688n 0.05 10309.688n 0.05 10310.688n -0.05
-+ 10809.688n -0.05 10810.688n 0.004 11309.688n 0.004 11310.688n -0.004 11809.688n -0.004 11810.688n 0.8
-+ 12309.688n 0.8 12310.688n -0.8)
-bplus vinp_source 0 v=0.6+v(vd)/2
-bminus vinn_source 0 v=0.6-v(vd)/2
+* The run starts from the operating point, so the logic is built without the
+* discarded frames and frames 0 to 7 are the offset frames. Input i is converted
+* in frame 8 + i and changes in cycle 20 of the frame before, while the follower
+* gates hold. Frame 16 is +30 mV at its last swap strobe and -40 mV, flat, from
+* 9 ns before its sampling edge, so its sign changes after the swap decision.
+vdiff vd 0 pwl(0 0 3809.6875n 0 3810.6875n 0.7 4309.6875n 0.7 4310.6875n -0.7 4809.6875n -0.7 4810.6875n 0.35
++ 5309.6875n 0.35 5310.6875n -0.35 5809.6875n -0.35 5810.6875n 0.05 6309.6875n 0.05 6310.6875n -0.05
++ 6809.6875n -0.05 6810.6875n 0.004 7309.6875n 0.004 7310.6875n -0.004 7809.6875n -0.004 7810.6875n 0.03
++ 8101.375n 0.03 8105.375n -0.04 8309.6875n -0.04 8310.6875n 0.8 8809.6875n 0.8 8810.6875n -0.8)
+bplus vinp_source 0 v={cm}+v(vd)/2
+bminus vinn_source 0 v={cm}-v(vd)/2
 rplus vinp_source vinp 5k
 rminus vinn_source vinn 5k
 
 * converter
 * The divider taps find their operating point more reliably from their nominal values.
-.nodeset v(xadc.vcm)=0.6 v(xadc.vcmt)=0.7
+.nodeset v(vcm)=0.6 v(xadc.vcmt)=0.7 v(xadc.cms)={cm}
 * Both comparator latches start from a definite state, since a balanced
 * latch can stop the operating point under mismatch.
 .nodeset v(cmp)=0 v(xadc.cmpb)={vdd} v(xadc.swpb)=0 v(swp)={vdd}
@@ -42,17 +45,25 @@ aread [clock reset_n cal swp cmp] [dclock dreset_n dcal dswp dcmp] reader
 .model reader adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 acontrol [dclock dreset_n dcal dswp dcmp] [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
 + do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] null control
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fs_sar.vvp"] delay=100p
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fs_sar_settled.vvp"] delay=100p
 adrive [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] driver
 .model driver dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 aoutput [do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] driver
 
+
+* The codes need no tighter tolerance than ngspice's default. Note that xtrtol
+* must stay unset: back at 7, it stopped runs at a main comparator strobe with
+* the timestep too small.
+.options reltol=1e-3 klu
+
 .control
-save vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 0.5n 13u
-linearize vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+save vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xadc.vcmt xadc.topp xadc.topn
+tran 0.5n 9.5u 0 2n
+let top_cm = (v(xadc.topp) + v(xadc.topn)) / 2
+let vcmt = v(xadc.vcmt)
+linearize vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vcmt top_cm
 set wr_singlescale
 set wr_vecnames
-wrdata dc_codes.txt vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+wrdata dc_codes.txt vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vcmt top_cm
 .endc
 .end

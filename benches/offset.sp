@@ -9,16 +9,19 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 2
 
 * Zero input in the first frame, +20 mV in the second, both at 0.6 V common mode.
-vdiff vd 0 pwl(0 0 300n 0 301n 20m)
+vdiff vd 0 pwl(0 0 200n 0 201n 20m)
 bplus vinp_source 0 v=0.6+v(vd)/2
 bminus vinn_source 0 v=0.6-v(vd)/2
 rplus vinp_source vinp 5k
 rminus vinn_source vinn 5k
 
-* frame timing: TRK 10..157.8 ns, SMP 17.8..150 ns, repeated every 500 ns
-vtrack trk_source 0 pulse(0 {vdd} 10n 100p 100p 147.7n 500n)
+* frame timing: TRK 10..157.8 ns, SMP 17.8..150 ns, repeated every 13 cycles
+* The top plates settle within a few ns of TRK falling, so the conversion part of
+* each frame is cut short. A whole number of cycles keeps the swap strobes where
+* they fall in the converter, because a strobe near the sampling edge kicks the inputs.
+vtrack trk_source 0 pulse(0 {vdd} 10n 100p 100p 147.7n 203.125n)
 rtrack trk_source trk 200
-vsample smp_source 0 pulse(0 {vdd} 17.8n 100p 100p 132.1n 500n)
+vsample smp_source 0 pulse(0 {vdd} 17.8n 100p 100p 132.1n 203.125n)
 rsample smp_source smp 200
 vswapclock cks_source 0 pulse(0 {vdd} 17.8n 100p 100p 7.7125n 15.625n)
 rswapclock cks_source cks 200
@@ -40,7 +43,7 @@ rd1 dac_low dac1 200
 rd0 dac_low dac0 200
 
 * The divider taps find their operating point more reliably from their nominal values.
-.nodeset v(xadc.vcm)=0.6 v(xadc.vcmt)=0.7
+.nodeset v(vcm)=0.6 v(xadc.vcmt)=0.7 v(xadc.cms)=0.6
 * Both comparator latches start from a definite state, since a balanced
 * latch can stop the operating point under mismatch.
 .nodeset v(cmp)=0 v(xadc.cmpb)={vdd} v(xadc.swpb)=0 v(swp)={vdd}
@@ -49,11 +52,11 @@ xadc vinp vinn vref trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac
 
 .save v(xadc.topp) v(xadc.topn)
 .control
-tran 0.2n 800n
-meas tran zero_plus find v(xadc.topp) at=300n
-meas tran zero_minus find v(xadc.topn) at=300n
-meas tran step_plus find v(xadc.topp) at=780n
-meas tran step_minus find v(xadc.topn) at=780n
+tran 0.2n 402n
+meas tran zero_plus find v(xadc.topp) at=198n
+meas tran zero_minus find v(xadc.topn) at=198n
+meas tran step_plus find v(xadc.topp) at=401.1n
+meas tran step_minus find v(xadc.topn) at=401.1n
 let top_zero_mv = (zero_plus - zero_minus) * 1000
 let top_step_mv = (step_plus - step_minus) * 1000
 let step_mv = 20

@@ -82,14 +82,13 @@ rdac0b dac0b_source dac0b 200
 xirefa ibna ibpa vcma vcmta vref vdd vss fs_iref
 xswapcmpa vinpa vinna cks swpba swpa vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
-xswapa vinpa vinna vcma gna gpa swpa trk short vdd vss fs_swap
-xfollowa gna gpa vcma fna fpa rna rpa ibna ibpa vdd vss fs_followers
+xcmsensea vinpa vinna cmsa vss fs_cmsense
+xswapa vinpa vinna cmsa gna gpa swpa trk short vdd vss fs_swap
+xfollowa gna gpa cmsa fna fpa rna rpa ibna ibpa vdd vss fs_followers
 xcdaca fna fpa rna rpa vcmta vref toppa topna trk smp dac9a dac8a dac7a dac6a dac5a dac4a dac3a dac2a dac1a dac0a vdd vss fs_cdac
 * main comparator stand-in and estimated wire loads
 xloadpa toppa vss cap_cmim w=3.6u l=3.6u
 xloadna topna vss cap_cmim w=3.6u l=3.6u
-cw_gna gna vss 8f
-cw_gpa gpa vss 8f
 cw_fna fna vss 40f
 cw_fpa fpa vss 40f
 cw_rna rna vss 40f
@@ -102,14 +101,13 @@ cw_vcmta vcmta vss 30f
 xirefb ibnb ibpb vcmb vcmtb vref vdd vss fs_iref
 xswapcmpb vinpb vinnb cks swpbb swpb vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
-xswapb vinpb vinnb vcmb gnb gpb swpb trk short vdd vss fs_swap
-xfollowb gnb gpb vcmb fnb fpb rnb rpb ibnb ibpb vdd vss fs_followers
+xcmsenseb vinpb vinnb cmsb vss fs_cmsense
+xswapb vinpb vinnb cmsb gnb gpb swpb trk short vdd vss fs_swap
+xfollowb gnb gpb cmsb fnb fpb rnb rpb ibnb ibpb vdd vss fs_followers
 xcdacb fnb fpb rnb rpb vcmtb vref toppb topnb trk smp dac9b dac8b dac7b dac6b dac5b dac4b dac3b dac2b dac1b dac0b vdd vss fs_cdac
 * main comparator stand-in and estimated wire loads
 xloadpb toppb vss cap_cmim w=3.6u l=3.6u
 xloadnb topnb vss cap_cmim w=3.6u l=3.6u
-cw_gnb gnb vss 8f
-cw_gpb gpb vss 8f
 cw_fnb fnb vss 40f
 cw_fpb fpb vss 40f
 cw_rnb rnb vss 40f
@@ -119,7 +117,7 @@ cw_topnb topnb vss 15f
 cw_vcmtb vcmtb vss 30f
 
 * The divider taps find their operating point more reliably from their nominal values.
-.nodeset v(vcma)=0.6 v(vcmb)=0.6 v(vcmta)=0.7 v(vcmtb)=0.7
+.nodeset v(vcma)=0.6 v(vcmb)=0.6 v(vcmta)=0.7 v(vcmtb)=0.7 v(cmsa)=0.6 v(cmsb)=0.6
 
 .csparam vref_value={vref}
 .tran 0.2n 3728.75n 0 1n

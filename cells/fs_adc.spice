@@ -26,8 +26,8 @@ xmain TOPP TOPN CKC CMP CMPB VDD VSS fs_strongarm
 
 * estimated wire loads
 * The follower outputs run the length of the CDAC, so they carry the most wire.
-cw_gn GN VSS 8f
-cw_gp GP VSS 8f
+* GN and GP lie inside the drawn swap switches and followers, whose extraction
+* carries them.
 cw_fn FN VSS 40f
 cw_fp FP VSS 40f
 cw_rn RN VSS 40f

@@ -4,11 +4,47 @@ Comparator and swap switch figures
 ``make comparator`` runs the comparator and swap_ron benches at the slow corner
 (ss, 1.14 V, 0 C), nominal and with 30 mismatch samples. The figures below come
 from the schematic. The ss_cold column and the offset sigmas are from the
-comparator bench as ``make comparator`` runs it, recorded while the blocks were
-designed. The tt and ff_hot columns are from single runs of the same benches at
-those corners. The noise figure is a ``.noise`` estimate over the integration
-window of the input pair, because ngspice has no periodic noise analysis, and
-it leaves out the latch phase.
+comparator bench as ``make comparator`` runs it, and the tt and ff_hot columns
+are from single nominal runs of the same benches at those corners. The main
+comparator is measured at four top-plate common modes (bottom, low, mid and
+high are 0.48, 0.55, 0.72 and 0.90 V). The noise figure is a ``.noise``
+estimate over the integration window of the input pair, the worst of the four
+levels, because ngspice has no periodic noise analysis, and it leaves out the
+latch phase.
+
+Each figure names the run that made it. The CPU time is user plus system time
+of the whole command, and every run had its own ``--out`` folder outside
+``build/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 14
+
+   * - Run
+     - Command
+     - CPU time
+   * - A
+     - ``signoff sim signoff/fagus_swap.toml comparator swap_ron --corner ss_cold -j 1``
+     - 119 s
+   * - B
+     - ``signoff sim signoff/fagus_swap.toml comparator --corner ss_cold --samples 30 --schematic -j 1``
+     - RUN_B_CPU
+   * - C
+     - ``signoff sim signoff/fagus_swap.toml comparator --corner tt,ff_hot --samples 0 --schematic -j 1``
+     - 169 s
+   * - D
+     - ``signoff sim signoff/fagus_swap.toml comparator --corner tt --samples 30 --schematic -j 1``
+     - RUN_D_CPU
+   * - S
+     - ``signoff sim signoff/fagus_swap.toml swap_ron headroom startup dip cdac --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 1``
+     - 117 s
+
+A and B are the two commands of ``make comparator``. The sign-off configuration
+now names a layout for fs_swap, so B, C, D and S add ``--schematic`` to keep
+the swap switches on their schematic. A read the configuration before that
+entry was there, and its netlists are the schematics. As written, ``make
+comparator`` now takes fs_swap from its extraction, which moves the swap
+figures but not the main comparator's.
 
 .. list-table::
    :header-rows: 1
@@ -18,54 +54,89 @@ it leaves out the latch phase.
      - ss_cold
      - ff_hot
      - Budget
-   * - Main decision time for 0.4 mV at 0.55 / 0.72 / 0.90 V common mode (ns)
-     - 1.79 / 1.53 / 1.58
-     - 2.50 / 2.02 / 2.08
-     - 1.42 / 1.26 / 1.27
+     - Runs
+   * - Main decision time for 0.4 mV at 0.48 / 0.55 / 0.72 / 0.90 V common mode (ns)
+     - 2.09 / 1.79 / 1.53 / 1.58
+     - 3.20 / 2.50 / 2.02 / 2.08
+     - 1.58 / 1.42 / 1.26 / 1.27
      - 5
+     - C, A, C
+   * - Main decision time sigma at 0.48 / 0.55 / 0.72 / 0.90 V (ps, 30 samples)
+     - TT_DEC_SIGMA
+     - SS_DEC_SIGMA
+     -
+     -
+     - D, B
    * - Main input noise, .noise estimate (uV)
      - 112
      - 95
      - 140
      - 200
-   * - Main offset sigma at 0.55 / 0.72 / 0.90 V (mV, 30 samples)
-     - 1.32 / 1.38 / 1.60
-     - 1.31 / 1.36 / 1.55
+     - C, A, C
+   * - Main offset sigma at 0.48 / 0.55 / 0.72 / 0.90 V (mV, 30 samples)
+     - TT_OFF_SIGMA
+     - SS_OFF_SIGMA
      -
      - 2.5
+     - D, B
+   * - Main offset move from 0.72 to 0.48 V, sigma / worst sample (mV, 30 samples)
+     - TT_MOVE
+     - SS_MOVE
+     -
+     - 0.2
+     - D, B
    * - Swap offset sigma at 0.6 / 1.0 V (mV, 30 samples)
-     - 2.12 / 2.90
-     - 2.05 / 2.91
+     - TT_SWAP_SIGMA
+     - SS_SWAP_SIGMA
      -
      - 3.5
+     - D, B
    * - Swap decision time for 5 mV (ns)
      - 1.75
      - 2.25
      - 1.53
      - 3
+     - C, A, C
    * - Swap kick on the 5 kOhm inputs (mV)
      - 43
      - 34
      - 48
      -
+     - C, A, C
    * - Swap switch RON at 0.6 V (kOhm)
      - 0.34
      - 1.81
      - 0.11
      - 3
+     - S, A, S
    * - Break-before-make gap, worst edge (ps)
      - 112
      - 166
      - 67
      - more than 0
+     - S, A, S
    * - SWP to gate routing delay (ns)
      - 0.59
      - 0.80
      - 0.43
      - 1
+     - S, A, S
 
-The swap comparator's offset is not given at 0.2 V common mode, because its
-NMOS pair is cut off there. A close decision always has both inputs near
-0.6 V, and the full-scale case of 0.2 V against 1.0 V resolves in 1.4 ns at
-slow and cold. The main comparator's tightest margin is at the typical corner
-and 0.90 V, where a 40-sample run gave 2.0 mV.
+Without mismatch every main trip point lies within 0.03 mV of zero (the
+bisection resolves 6 uV), so the nominal offsets are not listed. The swap
+comparator's offset is not given at 0.2 V common mode, because its NMOS pair
+is cut off there. A close decision always has both inputs near 0.6 V, and the
+full-scale case of 0.2 V against 1.0 V resolves in 1.36 ns at slow and cold
+(run A). TIGHTEST_MARGIN
+
+Common mode down to 0.48 V
+--------------------------
+
+VCMT droops with the previous code, so the top plates sit between about 0.49 V
+and 0.77 V at the strobes, with code 170 at slow and cold the low end. An
+offset that moves over this range becomes an error that depends on the code,
+and the complement turns it odd. The design review (DR10) takes a quarter LSB
+as the limit. With about 0.44 V/V from the input to the top plates and an LSB
+near 1.86 mV, that is about 0.2 mV at the top plates.
+
+DR10_RESULTS

@@ -3,14 +3,16 @@ Design review
 
 The plan in the architecture was reviewed before design work, by reviewers who
 saw only the specification and the plan, and again later for two cases read from
-the plan alone. Each finding below has a failing case, a fix and the test or run
-that covers it. Where that test belongs to a part that is not built yet, the row
-says so and the part stands in ``signoff/pending``.
+the plan alone (R1, R2). The first converter on transistors was then reviewed
+against the plan and the specification (DR8 to DR13), partly from reading and
+partly from runs at the typical corner. Each finding below has a failing case, a
+fix and the test or run that covers it. Where that test belongs to a part that
+is not built yet, the row says so and the part stands in ``signoff/pending``.
 
-Two changes came after the review, both from simulation and both described
+Two changes came from simulation between the two reviews and are described
 under Design failures: VCM has a divider string of its own, and the last swap
 strobe is held high through cycle 8 so that its reset kick falls after the input
-switches open. Neither has had a review of its own yet.
+switches open. The second review read the converter with both in place.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +30,10 @@ switches open. Neither has had a review of its own yet.
      - serious
      - ``r`` is signed with two fraction bits, ``DOUT = SWAP ? ~r : r`` over the
        whole word, rounded and saturated once (``rtl/fs_sar.sv``).
-     - The dc bench's +/-4 mV inputs (row ``code_error_typ``). The logic bench
-       cases at ``r = -1`` and ``r = -60`` come with the logic testbench, which
-       is pending.
+     - The dc bench's +/-4 mV inputs and its frame whose sign changes after
+       the last swap strobe (rows ``code_error_typ`` and
+       ``code_error_corners``). The logic bench cases at ``r = -1`` and
+       ``r = -60`` come with the logic testbench, which is pending.
    * - DR2
      - The first comparison was made at code 0, which is -RNEG and carries no
        information, so bit 0 never got a trial.
@@ -87,9 +90,10 @@ switches open. Neither has had a review of its own yet.
      - serious
      - Eight discarded frames (4 us) run after reset, before the offset frames.
        The README asks that RST_N stays low until the supply is valid.
-     - The dc bench, which converts only after the discarded and offset frames
-       from a reset at time zero, and the startup row. A bench that releases
-       reset during the supply ramp is not written yet.
+     - The ramp bench (``make modes``), whose supply and reference rise from
+       zero in 1 us with RST_N released halfway up, and whose first normal
+       codes are compared with the settled start of the dc bench in the
+       README. Rows ``startup`` and ``supply_dip``.
    * - R2
      - No row checked that the converter reaches its 1.6 Vpp full scale. A span
        5% short clips from 0.77 V on, and every row still passes.
@@ -98,3 +102,64 @@ switches open. Neither has had a review of its own yet.
        ``full_scale`` holds their codes to the gain fitted on the eight DC
        inputs.
      - Row ``full_scale`` at every corner.
+   * - DR8
+     - In an offset frame the follower gates sat on VCM, in a normal frame at
+       the input's own common mode, so ``(gN - gP)(CMin - VCM)`` stayed in every
+       magnitude. A driver 20 mV off VCM moved the +/-4 mV codes by about
+       0.9 LSB, and at 0.65 V they read with the wrong sign.
+     - serious
+     - ``fs_cmsense`` senses the input common mode through about 310 kOhm a
+       side and 4 pF (CMS). The replica gates and the offset-frame ties take
+       CMS, and ``fs_adc`` brings VCM out as the driver's common-mode target.
+     - ``make modes``: the dc bench at input common mode 0.58 V and 0.62 V at
+       the typical corner, recorded in the README. The dc rows run at 0.60 V.
+   * - DR9
+     - The ungated logic clocked about 70 flip-flops every 64 MHz cycle, near
+       100 uW, and the power bench measured a discarded frame with the swap
+       comparator idle.
+     - moderate
+     - The logic's clocks are gated with the kit's clock-gating cell. The power
+       bench runs the converter over normal frames with a near-Nyquist
+       -1 dBFS tone and the logic's standard cells in a run of their own, and
+       sums the two.
+     - Row ``power`` (bench ``power``), with its breakdown in the README.
+   * - DR10
+     - VCMT droops with the previous code, and the top plates reach about
+       0.49 V at slow and cold, below the 0.55 V at which the main comparator
+       had been characterised.
+     - moderate
+     - The comparator bench covers 0.48 V. Its offset between 0.48 V and
+       0.72 V is compared with a quarter LSB in ``doc/comparator.rst``.
+     - ``make comparator`` (nominal and 30 samples at slow and cold), and the
+       hold bench (``make modes``), which holds +0.2 V for four frames and
+       prints VCMT and the top-plate common mode at the last strobe. The dc
+       bench prints both for every conversion.
+   * - DR11
+     - Every dc input held through the track window, so the negative-magnitude
+       path (``r < 0``) was never taken, and the DR1 fault would pass every row.
+     - moderate
+     - The dc bench converts one frame that is +30 mV at the last swap strobe
+       and -40 mV, flat, for the last 9 ns before the sampling edge. Its code
+       (about -22) enters the code-error fit.
+     - Rows ``code_error_typ`` and ``code_error_corners``.
+   * - DR12
+     - A whole-converter dc run took about 15 minutes of CPU, the locked rows
+       need about a dozen, and CI took 55 minutes on 8 cores.
+     - serious
+     - The dc and hold benches start from the operating point with the logic
+       built without discarded frames, run at the default tolerance with KLU,
+       and the offset bench cuts each frame's conversion short. The follower
+       pair and swap switches are simulated from their extraction with each
+       device's fingers merged back into the schematic's instances. The power
+       bench runs the logic's cells alone for one frame.
+     - The CI wall time and each bench's CPU time in the README.
+   * - DR13
+     - At the typical corner +0.35 V read 190 against 191.2 on the fitted line
+       and +0.70 V read 383 against 382.4, a step of 0.8 to 2.8 LSB where the
+       magnitude crosses 256.
+     - moderate
+     - Not fixed yet. The converter model's CDAC block run, which measures the
+       weights of the + half and - half bits with their real switches and
+       comparator load, is where the cause is to be found.
+     - Pending with the model (rows ``sndr``, ``sfdr``, ``model_agreement``).
+

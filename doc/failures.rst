@@ -133,3 +133,55 @@ Planted faults that the rows did not see
    source, FP sits within 40 mV of VDD, so body effect moved the headroom by only
    14 mV. With the start-up capacitor on VDD in place of VSS, the reference still
    started in 0.74 us at the typical corner.
+
+Layout and extraction
+---------------------
+
+pSD gaps between PMOS units
+   Each PMOS PCell draws its own pSD, so follower units placed 0.6 um apart
+   left 0.24 um gaps of pSD, under the 0.31 um minimum (pSD.b). One pSD
+   rectangle now covers each well island or row.
+
+Gate contacts past the end of the gate bar
+   The 0.16 um gate contacts sit centred on 0.13 um and 0.2 um fingers, and at
+   the outermost fingers they overhung a poly bar that ended at the finger edge
+   (Cnt.d, Cnt.g). The bar now runs 0.17 um past the outer finger centres.
+
+Swap routing that loaded one input more
+   In the first swap layout each track ran only as far as its own net's
+   connections, and the GN tie column sat beside a VINP column, so GN saw
+   8.55 fF to VINP but 6.61 fF to VINN. A routing-dependent load becomes an
+   offset that changes sign with SWAP. The array's nets now have fixed rows,
+   the input and gate-line pairs span the whole array, and the ties face the
+   routing gates with VCM, which leaves 7.49 and 7.50 fF.
+
+One device for each finger
+   Magic extracts one transistor for each finger, so the 48 follower devices
+   came back as 424 and the 52 swap devices as 78. Every converter run slowed
+   down in proportion, and the headroom bench, which reads each current
+   source's saturation voltage by instance name, found no devices at all.
+   ``scripts/merge_fingers.py`` gives each group of parallel fingers back to
+   the schematic's instances on the same nets, with the extracted junction
+   areas shared by width, and the converter simulates that netlist.
+
+Benches
+-------
+
+Offset frames cut short at the wrong length
+   The offset bench was shortened from two 500 ns frames to two frames 200 ns
+   apart. The swap strobes run on their own 15.625 ns grid, so in the second
+   frame a strobe rose 4 ns before the sampling edge instead of 7 ns, its kick
+   on the 5 kOhm inputs was still there when the top plates opened, and the
+   gain read 15% low. The frames are now 13 cycles (203.125 ns) apart, and the
+   bench gives the same residual offsets as the 500 ns version to within
+   3 uV over four samples at the typical corner.
+
+Truncation tolerance put back for the converter runs
+   ngspice lowers the truncation tolerance to 1 in any deck with XSPICE
+   bridges, which roughly doubles the time points of a whole-converter run.
+   Setting it back to 7 (``set xtrtol=7``) made the run 1.7 times faster, but
+   at the default relative tolerance three of four runs stopped with the
+   timestep too small about 1.4 ns after a main comparator strobe. The
+   converter decks leave it unset and run at the default relative tolerance
+   with KLU, which gave the same codes as 1e-4 at the typical corner.
+

@@ -1,10 +1,11 @@
 """Codes of the DC bench, and their error against a best-fit gain through zero.
 
 The deck writes one table (wrdata with a single time column and vector names):
-the applied differential input, SMP, DVALID and DOUT9..DOUT0. Each DVALID pulse
-gives one code, read a few nanoseconds after its rising edge, and belongs to the
-input applied at the last falling edge of SMP before it. Inputs of 0.75 V or more
-in magnitude are the full-scale points and are kept out of the gain fit.
+the applied differential input, SMP, DVALID, DOUT9..DOUT0, VCMT and the top-plate
+common mode. Each DVALID pulse gives one code, read a few nanoseconds after its
+rising edge, and belongs to the input applied at the last falling edge of SMP
+before it. Inputs of 0.75 V or more in magnitude are the full-scale points and
+are kept out of the gain fit.
 """
 
 import sys
@@ -15,6 +16,9 @@ BITS = 10
 FULL_SCALE_SPLIT_V = 0.75
 READ_DELAY_S = 3e-9
 NOMINAL_LSB_V = 1.85e-3
+
+# The last main comparator strobe comes 20 cycles of 15.625 ns after the sampling edge.
+LAST_STROBE_S = 312.5e-9
 
 
 def read_table(path):
@@ -68,7 +72,14 @@ def twos_complement(bits):
 
 def conversions(table):
     """[(input volts, code)] in the order converted."""
+    return [(volts, code) for volts, code, _ in frames(table)]
+
+
+def frames(table):
+    """[(input volts, code, (VCMT, top-plate common mode) at the last strobe)]."""
     times = column(table, "time")
+    vcmt = column(table, "vcmt")
+    top_cm = column(table, "top_cm")
     valid = column(table, "v(dvalid)", "dvalid")
     strobe = column(table, "v(smp)", "smp")
     applied = column(table, "v(vd)", "vd")
@@ -85,7 +96,8 @@ def conversions(table):
             raise MeasureError(f"no sampling edge before the conversion at {times[edge]:.4g} s")
         read = index_at(times, times[edge] + READ_DELAY_S)
         code = twos_complement([int(bit[read] >= threshold) for bit in bits])
-        found.append((applied[before[-1]], code))
+        strobe_index = index_at(times, times[before[-1]] + LAST_STROBE_S)
+        found.append((applied[before[-1]], code, (vcmt[strobe_index], top_cm[strobe_index])))
     if not found:
         raise MeasureError("DVALID never rose")
     return found
@@ -100,20 +112,27 @@ def code_error(points):
 
 
 def figures(folder):
-    found = conversions(read_table(folder / "dc_codes.txt"))
+    converted = frames(read_table(folder / "dc_codes.txt"))
+    found = [(volts, code) for volts, code, _ in converted]
     inner = [(volts, code) for volts, code in found if abs(volts) < FULL_SCALE_SPLIT_V]
     outer = [(volts, code) for volts, code in found if abs(volts) >= FULL_SCALE_SPLIT_V]
     gain, error = code_error(inner)
     if not outer:
         raise MeasureError("no full-scale point was converted")
-    for volts, code in found:
-        print(f"input {volts:+.4f} V gives code {code:+d}, {code - gain * volts:+.2f} LSB from the fit")
+    for volts, code, (vcmt, top_cm) in converted:
+        print(f"input {volts:+.4f} V gives code {code:+d}, {code - gain * volts:+.2f} LSB from the fit,"
+              f" VCMT {vcmt:.4f} V and top plates {top_cm:.4f} V at the last strobe")
+    levels = [level for _, _, level in converted]
     return {
         "code_error_lsb": error,
         "fullscale_error_lsb": max(abs(code - gain * volts) for volts, code in outer),
         "gain_codes_per_v": gain,
         "gain_error_pct": 100 * (gain * NOMINAL_LSB_V - 1),
         "conversions": len(found),
+        "vcmt_min_v": min(vcmt for vcmt, _ in levels),
+        "vcmt_max_v": max(vcmt for vcmt, _ in levels),
+        "top_cm_min_v": min(top_cm for _, top_cm in levels),
+        "top_cm_max_v": max(top_cm for _, top_cm in levels),
     }
 
 

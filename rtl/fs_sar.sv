@@ -3,8 +3,37 @@
 // ten-step SAR search (nine magnitude bits and a half-LSB step) on the main
 // comparator. Offset frames with the follower gates tied to VCM are averaged after
 // reset and on CAL, and every later magnitude has that offset removed before the
-// sign is applied and the result is rounded once to the 10-bit output.
+// sign is applied and the result is rounded once to the 10-bit output. Only the
+// cycle counter, the phase and strobe registers, DVALID and the CAL request see
+// every clock edge. The others sit behind clock gates that open only in the
+// cycles where they can change.
 `timescale 1ns / 1ps
+
+// Clock gate. Synthesis with SG13G2_CELLS defined takes the kit's cell, and
+// simulation takes the same latch and AND.
+module fs_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SG13G2_CELLS
+  sg13g2_lgcp_1 gate (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gated_clk)
+  );
+`else
+  logic enable_latched;
+
+  always_latch begin
+    if (!clk) enable_latched <= enable;
+  end
+
+  assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule
 
 module fs_sar #(
     parameter int DISCARD_FRAMES = 8,
@@ -69,22 +98,55 @@ module fs_sar #(
     end
   end
 
-  // frame counter and mode sequence
+  // Clock gates. The SAR gate also opens in cycle 9, where the frame's sign is taken.
+  logic sar_cycle, frame_clk, offset_clk, output_clk, sar_clk;
+
+  assign sar_cycle = cycle == 5'd0 || cycle == 5'd9 || (!cycle[0] && cycle >= 5'd10 && cycle <= 5'd28);
+
+  fs_clock_gate frame_gate (
+      .clk(clk),
+      .enable(cycle == 5'd30),
+      .gated_clk(frame_clk)
+  );
+
+  fs_clock_gate offset_gate (
+      .clk(clk),
+      .enable(cycle == 5'd30 && mode == Offset),
+      .gated_clk(offset_clk)
+  );
+
+  fs_clock_gate output_gate (
+      .clk(clk),
+      .enable(cycle == 5'd30 && mode == Normal),
+      .gated_clk(output_clk)
+  );
+
+  fs_clock_gate sar_gate (
+      .clk(clk),
+      .enable(sar_cycle),
+      .gated_clk(sar_clk)
+  );
+
+  // cycle counter and calibration request
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycle <= '0;
-      mode <= FirstMode;
-      frames_left <= 4'(FirstFrames);
       cal_seen <= 1'b0;
     end else begin
       cycle <= cycle + 5'd1;
-      if (cycle == 5'd30) begin
-        mode <= next_mode;
-        frames_left <= next_frames_left;
-        cal_seen <= calibrate && next_mode != Offset;
-      end else begin
-        cal_seen <= calibrate;
-      end
+      if (cycle == 5'd30) cal_seen <= calibrate && next_mode != Offset;
+      else cal_seen <= calibrate;
+    end
+  end
+
+  // mode sequence, once a frame
+  always_ff @(posedge frame_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mode <= FirstMode;
+      frames_left <= 4'(FirstFrames);
+    end else begin
+      mode <= next_mode;
+      frames_left <= next_frames_left;
     end
   end
 
@@ -126,26 +188,26 @@ module fs_sar #(
   assign ckc = clk & ckc_enable;
 
   // SHORT holds for a whole offset frame and is set before TRK rises
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge frame_clk or negedge rst_n) begin
     if (!rst_n) short <= FirstMode != Normal;
-    else if (cycle == 5'd30) short <= (next_mode != Normal);
+    else short <= (next_mode != Normal);
   end
 
   // sign of the frame
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge sar_clk or negedge rst_n) begin
     if (!rst_n) swap <= 1'b0;
     else if (cycle == 5'd9) swap <= (mode == Normal) && swp;
   end
 
   // SAR search, MSB trial set while TRK is still high
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge sar_clk or negedge rst_n) begin
     if (!rst_n) begin
       dac <= '0;
       step <= '0;
     end else if (cycle == 5'd0) begin
       dac <= 10'b10_0000_0000;
       step <= 4'd9;
-    end else if (!cycle[0] && cycle >= 5'd10 && cycle <= 5'd28) begin
+    end else if (cycle != 5'd9) begin
       if (cmp) dac[step] <= 1'b0;
       if (step != 0) begin
         dac[step-1] <= 1'b1;
@@ -155,16 +217,14 @@ module fs_sar #(
   end
 
   // offset estimate, in quarter LSB
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge offset_clk or negedge rst_n) begin
     if (!rst_n) begin
       offset_sum <= '0;
       offset_quarters <= '0;
-    end else if (cycle == 5'd30) begin
-      if (mode == Offset) begin
-        if (frames_left == 4'(OFFSET_FRAMES - 1)) offset_sum <= 13'(dac);
-        else offset_sum <= offset_sum + 13'(dac);
-        if (frames_left == 0) offset_quarters <= 12'((14'(offset_sum) + 14'(dac) + 14'd2) >> 2);
-      end
+    end else begin
+      if (frames_left == 4'(OFFSET_FRAMES - 1)) offset_sum <= 13'(dac);
+      else offset_sum <= offset_sum + 13'(dac);
+      if (frames_left == 0) offset_quarters <= 12'((14'(offset_sum) + 14'(dac) + 14'd2) >> 2);
     end
   end
 
@@ -178,17 +238,15 @@ module fs_sar #(
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      dout <= '0;
-      dvalid <= 1'b0;
-    end else begin
-      dvalid <= (cycle == 5'd30) && (mode == Normal);
-      if (cycle == 5'd30 && mode == Normal) begin
-        if (rounded > 14'sd511) dout <= 10'h1ff;
-        else if (rounded < -14'sd512) dout <= 10'h200;
-        else dout <= rounded[9:0];
-      end
-    end
+    if (!rst_n) dvalid <= 1'b0;
+    else dvalid <= (cycle == 5'd30) && (mode == Normal);
+  end
+
+  always_ff @(posedge output_clk or negedge rst_n) begin
+    if (!rst_n) dout <= '0;
+    else if (rounded > 14'sd511) dout <= 10'h1ff;
+    else if (rounded < -14'sd512) dout <= 10'h200;
+    else dout <= rounded[9:0];
   end
 
 endmodule

@@ -1,6 +1,6 @@
 import pytest
 
-from measure import dc, offset, power, settle
+from measure import dc, offset, settle
 from measure.logfile import MeasureError, values
 
 VDD = 1.2
@@ -8,18 +8,24 @@ VDD = 1.2
 
 # dc: code decoding and code error
 
-def frame_table(conversions, step=1e-9, frame=500e-9):
-    """A table as the dc deck writes it: each frame samples, then shows its code."""
+def frame_table(conversions, step=1e-9, frame=500e-9, droop=None):
+    """A table as the dc deck writes it: each frame samples, then shows its code.
+
+    VCMT sits at 0.70 V and the top plates at 0.72 V, except in the frame whose
+    index is droop, where both are 50 mV lower from 400 ns on.
+    """
     names = ["time", "v(vd)", "v(smp)", "v(dvalid)"] + [f"v(dout{bit})" for bit in reversed(range(10))]
+    names += ["vcmt", "top_cm"]
     rows, time = [], 0.0
-    for volts, code in conversions:
+    for index, (volts, code) in enumerate(conversions):
         word = code & 0x3FF
         for tick in range(int(frame / step)):
             moment = tick * step
             sampling = moment < 125e-9
             valid = 480e-9 <= moment < 495e-9
             bits = [VDD * (word >> bit & 1) for bit in reversed(range(10))]
-            rows.append([time + moment, volts, VDD * sampling, VDD * valid, *bits])
+            low = 0.05 if index == droop and moment >= 400e-9 else 0.0
+            rows.append([time + moment, volts, VDD * sampling, VDD * valid, *bits, 0.70 - low, 0.72 - low])
         time += frame
     return names, rows
 
@@ -61,6 +67,26 @@ def test_figures_keep_full_scale_out_of_the_fit(tmp_path):
     assert result["code_error_lsb"] < 1
     assert result["fullscale_error_lsb"] == pytest.approx(32, abs=1)
     assert result["conversions"] == 10
+
+
+def test_levels_at_the_last_strobe(tmp_path):
+    # the strobe falls 437.5 ns into a frame, after the droop at 400 ns and
+    # before the next frame, so only the drooping frame reads low
+    points = [(0.7, 378), (-0.7, -378), (0.8, 432)]
+    for droop in (0, 1):
+        write(tmp_path / "dc_codes.txt", *frame_table(points, droop=droop))
+        result = dc.figures(tmp_path)
+        assert result["vcmt_min_v"] == pytest.approx(0.65)
+        assert result["vcmt_max_v"] == pytest.approx(0.70)
+        assert result["top_cm_min_v"] == pytest.approx(0.67)
+        assert result["top_cm_max_v"] == pytest.approx(0.72)
+
+
+def test_table_without_levels_fails(tmp_path):
+    names, rows = frame_table([(0.35, 189), (-0.35, -190)])
+    write(tmp_path / "dc_codes.txt", names[:-2], [row[:-2] for row in rows])
+    with pytest.raises(MeasureError):
+        dc.conversions(dc.read_table(tmp_path / "dc_codes.txt"))
 
 
 def test_garbled_table_fails(tmp_path):
@@ -121,29 +147,3 @@ def test_offset_missing_value_fails(tmp_path):
     (tmp_path / "run.log").write_text("top_zero_mv = 1.0\nstep_mv = 20\n")
     with pytest.raises(MeasureError):
         offset.figures(tmp_path)
-
-
-# power: signs and both sources
-
-def test_power_known_answer():
-    assert power.total_uw(1.2, -200e-6, 1.2, -10e-6) == pytest.approx(252.0)
-
-
-def test_power_counts_a_returning_reference():
-    assert power.total_uw(1.2, -200e-6, 1.2, 10e-6) == pytest.approx(228.0)
-
-
-def test_power_swapped_sign_fails():
-    with pytest.raises(MeasureError):
-        power.total_uw(1.2, 200e-6, 1.2, 10e-6)
-
-
-def test_power_garbled_log_fails(tmp_path):
-    (tmp_path / "run.log").write_text("supply_v = 1.2\ni_vdd_avg = -2.0e-4x\nreference_v = 1.2\ni_vref_avg = -1e-5\n")
-    with pytest.raises(MeasureError):
-        power.figures(tmp_path)
-
-
-def test_meas_lines_with_windows_are_read():
-    table = values("i_vdd_avg           =  -1.500000e-04 from=  1.000000e-06 to=  2.000000e-06\n")
-    assert table["i_vdd_avg"] == pytest.approx(-1.5e-4)

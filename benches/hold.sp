@@ -1,0 +1,61 @@
+fagus-swap hold: VCMT and the top-plate common mode while one input holds for four frames
+
+.include ../cells/fs_adc.spice
+.param vdd=1.2 vref=1.2 cm=0.6
+
+* supplies, reference through its source impedance
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference vref_source 0 {vref}
+rreference vref_source vref 2
+
+* 64 MHz clock, reset released before the first edge
+vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 7.7125n 15.625n)
+rclock clock_source clock 100
+vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
+rreset reset_source reset_n 100
+vcal cal 0 0
+
+* Offset frames 0 to 7 from the operating point, then +0.2 V for frames 8 to 11,
+* -0.2 V in frame 12 and +0.8 V in frame 13, which give the gain fit its points.
+vdiff vd 0 pwl(0 0 3809.6875n 0 3810.6875n 0.2 5809.6875n 0.2 5810.6875n -0.2 6309.6875n -0.2 6310.6875n 0.8)
+bplus vinp_source 0 v={cm}+v(vd)/2
+bminus vinn_source 0 v={cm}-v(vd)/2
+rplus vinp_source vinp 5k
+rminus vinn_source vinn 5k
+
+* converter
+* The divider taps find their operating point more reliably from their nominal values.
+.nodeset v(vcm)=0.6 v(xadc.vcmt)=0.7 v(xadc.cms)={cm}
+* Both comparator latches start from a definite state, since a balanced
+* latch can stop the operating point under mismatch.
+.nodeset v(cmp)=0 v(xadc.cmpb)={vdd} v(xadc.swpb)=0 v(swp)={vdd}
+
+xadc vinp vinn vref trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 swp cmp vcm vdd vss fs_adc
+
+* conversion control
+aread [clock reset_n cal swp cmp] [dclock dreset_n dcal dswp dcmp] reader
+.model reader adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+acontrol [dclock dreset_n dcal dswp dcmp] [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
++ do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] null control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fs_sar_settled.vvp"] delay=100p
+adrive [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] driver
+.model driver dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+aoutput [do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] driver
+
+* The codes need no tighter tolerance than ngspice's default. Note that xtrtol
+* must stay unset: back at 7, it stopped runs at a main comparator strobe with
+* the timestep too small.
+.options reltol=1e-3 klu
+
+.control
+save vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xadc.vcmt xadc.topp xadc.topn
+tran 0.5n 7u 0 2n
+let top_cm = (v(xadc.topp) + v(xadc.topn)) / 2
+let vcmt = v(xadc.vcmt)
+linearize vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vcmt top_cm
+set wr_singlescale
+set wr_vecnames
+wrdata dc_codes.txt vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vcmt top_cm
+.endc
+.end

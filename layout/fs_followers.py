@@ -1,0 +1,248 @@
+# fs_followers layout from the SG13G2 device PCells
+import os
+
+import pya
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+NWELL = (31, 0)
+PSD = (14, 0)
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("fs_followers")
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*layer)).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise RuntimeError("no PCell " + name + " in SG13_dev")
+    return cell
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def spans(cell, layer):
+    found = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) == layer:
+            for shape in cell.shapes(index).each():
+                if shape.is_box() or shape.is_polygon():
+                    box = shape.dbbox()
+                    found.add((round(box.left, 3), round(box.right, 3)))
+    return sorted(found)
+
+
+# Row geometry, um from the bottom of a row's Activ
+TAP_GAP = 0.8
+TAP_HEIGHT = 1.0
+TRACK_WIDTH = 0.3
+TRACK_FIRST = 0.6
+TRACK_PITCH = 0.8
+GATE_TRACK_FIRST = 0.33
+GATE_TRACK_PITCH = 0.6
+ROW_GAP = 2.6
+DEVICE_GAP = 0.6
+ISLAND_GAP = 2.8
+WELL_MARGIN = 0.4
+
+tracks = []
+
+
+def track(net, y, x1, x2):
+    rect(METAL2, x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
+    tracks.append((net, y))
+
+
+def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
+            sd_nets, gate_nets, islands=False, sources_to_tap=False):
+    """Draws one interleaved row of unit devices with its tap and tracks, and
+    returns the Activ bottom of the next row.
+
+    pattern holds one letter a unit (M main, R replica, D dummy), and roles maps
+    M and R to (gate, drain, source) nets.
+    """
+    finger_width = width / fingers
+    unit = pcell(device, w="%gu" % width, l="%gu" % length, ng=fingers)
+    dummy = pcell(device, w="%gu" % (2 * finger_width), l="%gu" % length, ng=2)
+
+    # units from left to right, centred on x = 0
+    groups = []
+    for letter in pattern:
+        kind = "M" if letter == "D" else letter
+        if islands and groups and groups[-1][0] == kind:
+            groups[-1][1].append(letter)
+        elif not islands and groups:
+            groups[-1][1].append(letter)
+        else:
+            groups.append((kind, [letter]))
+
+    def extent(cell):
+        return max(right for left, right in spans(cell, ACTIV))
+
+    total = 0.0
+    for index, (kind, letters) in enumerate(groups):
+        if index:
+            total += ISLAND_GAP
+        total += sum(extent(dummy if letter == "D" else unit) for letter in letters)
+        total += DEVICE_GAP * (len(letters) - 1)
+
+    x = -total / 2
+    devices = []
+    group_spans = []
+    for index, (kind, letters) in enumerate(groups):
+        if index:
+            x += ISLAND_GAP
+        start = x
+        for number, letter in enumerate(letters):
+            if number:
+                x += DEVICE_GAP
+            cell = dummy if letter == "D" else unit
+            place(cell, x, y)
+            strips = [x + (left + right) / 2 for left, right in spans(cell, METAL1)]
+            polys = [(x + left, x + right) for left, right in spans(cell, GATPOLY)]
+            if len(strips) != len(polys) + 1:
+                raise RuntimeError("unexpected %s PCell: %d strips, %d gates" % (device, len(strips), len(polys)))
+            devices.append((letter, strips, polys))
+            x += extent(cell)
+        group_spans.append((start, x))
+    left, right = -total / 2, total / 2
+
+    # taps under the row, one per n-well island
+    tap_y = y - TAP_GAP - TAP_HEIGHT
+    tap = "ntap1" if device == "pmos" else "ptap1"
+    for start, end in group_spans:
+        place(pcell(tap, w="%gu" % round(end - start, 3), l="%gu" % TAP_HEIGHT), start, tap_y)
+        rect(METAL1, start + 0.07, tap_y + 0.03, end - 0.07, tap_y + TAP_HEIGHT - 0.03)
+        if device == "pmos":
+            rect(NWELL, start - WELL_MARGIN, tap_y - WELL_MARGIN,
+                 end + WELL_MARGIN, y + finger_width + WELL_MARGIN)
+            # One pSD covers the island, because the gaps between units are
+            # narrower than pSD.b allows.
+            rect(PSD, start - 0.18, y - 0.3, end + 0.18, y + finger_width + 0.3)
+
+    # source and drain strips, widened for Via1
+    top_y = y + finger_width
+    for letter, strips, polys in devices:
+        for number, strip in enumerate(strips):
+            rect(METAL1, strip - 0.12, y, strip + 0.12, top_y)
+            if letter != "D" and sources_to_tap and number % 2 == 0:
+                rect(METAL1, strip - 0.12, tap_y + 0.5, strip + 0.12, y + 0.5)
+
+    # gates: poly bar, contacts, Metal1 bar and a stub up to the second track
+    for letter, strips, polys in devices:
+        centre_first = (polys[0][0] + polys[0][1]) / 2
+        centre_last = (polys[-1][0] + polys[-1][1]) / 2
+        rect(GATPOLY, centre_first - 0.17, top_y + 0.14, centre_last + 0.17, top_y + 0.52)
+        for first, last in polys:
+            square(CONT, (first + last) / 2, top_y + 0.33, 0.16)
+        rect(METAL1, centre_first - 0.13, top_y + 0.20, centre_last + 0.13, top_y + 0.46)
+        middle = (strips[0] + strips[-1]) / 2
+        if len(gate_nets) > 1 and letter != "D":
+            rect(METAL1, middle - 0.15, top_y + 0.20, middle + 0.15,
+                 top_y + GATE_TRACK_FIRST + GATE_TRACK_PITCH + 0.2)
+
+    # Dummies are one Metal1 plate from the tap to the gate bar, so every
+    # terminal sits on the tap's net and extraction drops them.
+    for letter, strips, polys in devices:
+        if letter == "D":
+            rect(METAL1, strips[0] - 0.12, tap_y + 0.5, strips[-1] + 0.12, top_y + 0.46)
+
+    # source and drain tracks
+    for number, net in enumerate(sd_nets):
+        track_y = y + TRACK_FIRST + number * TRACK_PITCH
+        if track_y + TRACK_WIDTH / 2 > top_y - 0.3:
+            raise RuntimeError("too many tracks for a %g um finger" % finger_width)
+        track(net, track_y, left, right)
+        for letter, strips, polys in devices:
+            for index, strip in enumerate(strips):
+                if letter == "D":
+                    strip_net = dummy_net
+                else:
+                    gate, drain, source = roles[letter]
+                    strip_net = source if index % 2 == 0 else drain
+                if strip_net == net:
+                    square(VIA1, strip, track_y, 0.19)
+
+    # gate tracks
+    for number, net in enumerate(gate_nets):
+        track_y = top_y + GATE_TRACK_FIRST + number * GATE_TRACK_PITCH
+        track(net, track_y, left, right)
+        for letter, strips, polys in devices:
+            if letter != "D" and roles[letter][0] == net:
+                square(VIA1, (strips[0] + strips[-1]) / 2, track_y, 0.19)
+
+    return (top_y + GATE_TRACK_FIRST + (len(gate_nets) - 1) * GATE_TRACK_PITCH
+            + ROW_GAP + TAP_GAP + TAP_HEIGHT)
+
+
+# Rows, bottom to top. The units alternate main and replica common-centroid,
+# MMRMMRRMMRMM, with one dummy at each end.
+PATTERN = "DMMRMMRRMMRMMD"
+
+y = 0.0
+y = mos_row(y, "nmos", 40, 1, 8, PATTERN,
+            {"M": ("IBN", "FN", "VSS"), "R": ("IBN", "RN", "VSS")}, "VSS",
+            ["FN", "RN", "VSS"], ["IBN"], sources_to_tap=True)
+y = mos_row(y, "nmos", 24, 0.2, 6, PATTERN,
+            {"M": ("GN", "VDD", "FN"), "R": ("VCM", "VDD", "RN")}, "VSS",
+            ["VDD", "FN", "RN", "VSS"], ["GN", "VCM"])
+
+# Each PMOS follower island has its n-well on its own source, so main and
+# replica sit in separate wells and the end dummies join the main wells.
+y = mos_row(y, "pmos", 40, 0.13, 8, PATTERN,
+            {"M": ("GP", "VSS", "FP"), "R": ("VCM", "VSS", "RP")}, "FP",
+            ["VSS", "FP", "RP"], ["GP", "VCM"], islands=True, sources_to_tap=True)
+mos_row(y, "pmos", 60, 0.5, 12, PATTERN,
+        {"M": ("IBP", "FP", "VDD"), "R": ("IBP", "RP", "VDD")}, "VDD",
+        ["FP", "RP", "VDD"], ["IBP"], sources_to_tap=True)
+
+# Metal3 trunks join each net's tracks across the rows and carry the port labels
+PORTS = ["GN", "GP", "VCM", "FN", "FP", "RN", "RP", "IBN", "IBP", "VDD", "VSS"]
+TRUNK_PITCH = 1.0
+for number, net in enumerate(PORTS):
+    x = (number - (len(PORTS) - 1) / 2) * TRUNK_PITCH
+    levels = [track_y for name, track_y in tracks if name == net]
+    if not levels:
+        raise RuntimeError("net " + net + " has no track")
+    bottom, upper = min(levels) - 0.3, max(levels) + 0.3
+    rect(METAL3, x - 0.2, bottom, x + 0.2, upper)
+    for level in levels:
+        square(VIA2, x, level, 0.19)
+    rect(METAL3_PIN, x - 0.2, bottom, x + 0.2, upper)
+    top.shapes(layout.layer(*METAL3_PIN)).insert(pya.DText(net, pya.DTrans(x, (bottom + upper) / 2)))
+
+output = globals().get("output", "build/layout/fs_followers.gds")
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
+
+# Small picture for the documentation
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(output, "sg13g2", False)
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+extent = top.dbbox()
+os.makedirs("doc", exist_ok=True)
+view.save_image("doc/fs_followers_layout.png", 1200, int(1200 * extent.height() / extent.width()) + 60)
