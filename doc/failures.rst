@@ -122,10 +122,16 @@ No operating point for the power bench
    With the conversion control as 485 standard cells of transistors, the power
    bench found no operating point at the typical corner. Gmin and source
    stepping failed, and the transient fallback ran for 45 minutes and then
-   failed with the timestep too small. That run released the reset after the
-   operating point. With the reset held low through it, so that every register
-   has a defined state, source stepping had still not converged after 8 minutes.
-   The power row has no figure yet and stays open. The bench is limited to 30 minutes so that the failure stays short.
+   failed with the timestep too small. The bench is now two decks. The converter
+   runs with the logic through d_cosim, and the clock-gated logic's cells run
+   alone on their own supply for one frame, where the operating point converges
+   with the reset held low. The command bench adds the two.
+
+PMOS branch currents with the wrong sign
+   PSP gives a PMOS's terminal currents with the sign of an NMOS, so a PMOS
+   source at VDD reads negative, and the first power breakdown had negative
+   follower and reference shares. The power deck negates the PMOS source
+   currents, and the measurement fails on any negative branch.
 
 Planted faults that the rows did not see
    Two candidate slips were tried before the planted fault was chosen, and both
