@@ -18,15 +18,14 @@ rreset reset_source reset_n 100
 vcal cal 0 0
 
 * The run starts from the operating point, so the logic is built without the
-* discarded frames and with two offset frames, frames 0 and 1. Input i is
-* converted in frame 2 + i and changes in cycle 20 of the frame before, while the
-* follower gates hold. Frame 10 is +30 mV at its last swap strobe and -40 mV,
-* flat, from 9 ns before its sampling edge, so its sign changes after the swap
-* decision.
-vdiff vd 0 pwl(0 0 809.6875n 0 810.6875n 0.7 1309.6875n 0.7 1310.6875n -0.7 1809.6875n -0.7 1810.6875n 0.35
-+ 2309.6875n 0.35 2310.6875n -0.35 2809.6875n -0.35 2810.6875n 0.05 3309.6875n 0.05 3310.6875n -0.05
-+ 3809.6875n -0.05 3810.6875n 0.004 4309.6875n 0.004 4310.6875n -0.004 4809.6875n -0.004 4810.6875n 0.03
-+ 5101.375n 0.03 5105.375n -0.04 5309.6875n -0.04 5310.6875n 0.8 5809.6875n 0.8 5810.6875n -0.8)
+* discarded frames and frames 0 to 7 are the offset frames. Input i is converted
+* in frame 8 + i and changes in cycle 20 of the frame before, while the follower
+* gates hold. Frame 16 is +30 mV at its last swap strobe and -40 mV, flat, from
+* 9 ns before its sampling edge, so its sign changes after the swap decision.
+vdiff vd 0 pwl(0 0 3809.6875n 0 3810.6875n 0.7 4309.6875n 0.7 4310.6875n -0.7 4809.6875n -0.7 4810.6875n 0.35
++ 5309.6875n 0.35 5310.6875n -0.35 5809.6875n -0.35 5810.6875n 0.05 6309.6875n 0.05 6310.6875n -0.05
++ 6809.6875n -0.05 6810.6875n 0.004 7309.6875n 0.004 7310.6875n -0.004 7809.6875n -0.004 7810.6875n 0.03
++ 8101.375n 0.03 8105.375n -0.04 8309.6875n -0.04 8310.6875n 0.8 8809.6875n 0.8 8810.6875n -0.8)
 bplus vinp_source 0 v={cm}+v(vd)/2
 bminus vinn_source 0 v={cm}-v(vd)/2
 rplus vinp_source vinp 5k
@@ -59,7 +58,7 @@ aoutput [do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] [dout9 dout8 dout7 dou
 
 .control
 save vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xadc.vcmt xadc.topp xadc.topn
-tran 0.5n 6.5u 0 2n
+tran 0.5n 9.5u 0 2n
 let top_cm = (v(xadc.topp) + v(xadc.topn)) / 2
 let vcmt = v(xadc.vcmt)
 linearize vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vcmt top_cm

@@ -16,9 +16,9 @@ vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
 rreset reset_source reset_n 100
 vcal cal 0 0
 
-* Offset frames 0 and 1 from the operating point, then +0.2 V for frames 2 to 5,
-* -0.2 V in frame 6 and +0.8 V in frame 7, which give the gain fit its points.
-vdiff vd 0 pwl(0 0 809.6875n 0 810.6875n 0.2 2809.6875n 0.2 2810.6875n -0.2 3309.6875n -0.2 3310.6875n 0.8)
+* Offset frames 0 to 7 from the operating point, then +0.2 V for frames 8 to 11,
+* -0.2 V in frame 12 and +0.8 V in frame 13, which give the gain fit its points.
+vdiff vd 0 pwl(0 0 3809.6875n 0 3810.6875n 0.2 5809.6875n 0.2 5810.6875n -0.2 6309.6875n -0.2 6310.6875n 0.8)
 bplus vinp_source 0 v={cm}+v(vd)/2
 bminus vinn_source 0 v={cm}-v(vd)/2
 rplus vinp_source vinp 5k
@@ -50,7 +50,7 @@ aoutput [do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] [dout9 dout8 dout7 dou
 
 .control
 save vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xadc.vcmt xadc.topp xadc.topn
-tran 0.5n 4u 0 2n
+tran 0.5n 7u 0 2n
 let top_cm = (v(xadc.topp) + v(xadc.topn)) / 2
 let vcmt = v(xadc.vcmt)
 linearize vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vcmt top_cm

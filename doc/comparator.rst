@@ -28,7 +28,7 @@ of the whole command, and every run had its own ``--out`` folder outside
      - 119 s
    * - B
      - ``signoff sim signoff/fagus_swap.toml comparator --corner ss_cold --samples 30 --schematic -j 1``
-     - RUN_B_CPU
+     - 2965 s
    * - C
      - ``signoff sim signoff/fagus_swap.toml comparator --corner tt,ff_hot --samples 0 --schematic -j 1``
      - 169 s
@@ -63,7 +63,7 @@ figures but not the main comparator's.
      - C, A, C
    * - Main decision time sigma at 0.48 / 0.55 / 0.72 / 0.90 V (ps, 30 samples)
      - TT_DEC_SIGMA
-     - SS_DEC_SIGMA
+     - 18 / 15 / 14 / 15
      -
      -
      - D, B
@@ -75,19 +75,19 @@ figures but not the main comparator's.
      - C, A, C
    * - Main offset sigma at 0.48 / 0.55 / 0.72 / 0.90 V (mV, 30 samples)
      - TT_OFF_SIGMA
-     - SS_OFF_SIGMA
+     - 1.30 / 1.31 / 1.36 / 1.55
      -
      - 2.5
      - D, B
    * - Main offset move from 0.72 to 0.48 V, sigma / worst sample (mV, 30 samples)
      - TT_MOVE
-     - SS_MOVE
+     - 0.19 / 0.39
      -
      - 0.2
      - D, B
    * - Swap offset sigma at 0.6 / 1.0 V (mV, 30 samples)
      - TT_SWAP_SIGMA
-     - SS_SWAP_SIGMA
+     - 2.05 / 2.91
      -
      - 3.5
      - D, B
@@ -122,7 +122,7 @@ figures but not the main comparator's.
      - 1
      - S, A, S
 
-Without mismatch every main trip point lies within 0.03 mV of zero (the
+Without mismatch every main trip point lies within 0.04 mV of zero (the
 bisection resolves 6 uV), so the nominal offsets are not listed. The swap
 comparator's offset is not given at 0.2 V common mode, because its NMOS pair
 is cut off there. A close decision always has both inputs near 0.6 V, and the
@@ -139,4 +139,76 @@ and the complement turns it odd. The design review (DR10) takes a quarter LSB
 as the limit. With about 0.44 V/V from the input to the top plates and an LSB
 near 1.86 mV, that is about 0.2 mV at the top plates.
 
-DR10_RESULTS
+The nominal figures at ss_cold come from run A and the mismatch figures from
+run B. A sample keeps its mismatch over the four levels, so the move is taken
+within each sample, between its own trip points at 0.72 V and 0.48 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_cold
+     - 0.48 V
+     - 0.55 V
+     - 0.72 V
+     - 0.90 V
+     - Run
+   * - Nominal offset (mV)
+     - -0.003
+     - 0.003
+     - 0.003
+     - 0.003
+     - A
+   * - Offset sigma (mV)
+     - 1.30
+     - 1.31
+     - 1.36
+     - 1.55
+     - B
+   * - Offset move from 0.72 V, sigma (mV)
+     - 0.19
+     - 0.15
+     - 0
+     - 0.36
+     - B
+   * - Offset move from 0.72 V, worst sample (mV)
+     - 0.39
+     - 0.32
+     - 0
+     - 0.69
+     - B
+   * - Nominal decision time (ns)
+     - 3.20
+     - 2.50
+     - 2.02
+     - 2.08
+     - A
+   * - Decision time sigma (ps)
+     - 18
+     - 15
+     - 14
+     - 15
+     - B
+   * - Slowest sample's decision time (ns)
+     - 3.23
+     - 2.52
+     - 2.04
+     - 2.11
+     - B
+
+Without mismatch the offset does not move between 0.48 V and 0.72 V by more
+than the bisection step (6 uV). With mismatch it moves by 0.19 mV sigma, and 8
+of the 30 samples move by more than 0.2 mV. The worst (sample 22, from
+-0.74 mV at 0.72 V to -0.34 mV at 0.48 V) moves by 0.39 mV, which is about half
+an LSB at the input. The quarter-LSB criterion is therefore missed at ss_cold,
+and the review's remedy (a lower VCMT tap impedance, or a VCMT charge held
+constant from frame to frame) is needed. Most of the move lies between 0.55 V
+and 0.72 V, and little between 0.48 V and 0.55 V (0.04 mV sigma), so the
+spread of the top-plate common mode over the codes matters more than its
+lowest point. We think the current-factor mismatch of the input pair causes
+it. Its share of the offset grows with the pair's overdrive, which rises with
+the common mode, while the threshold share stays the same. Between 0.48 V and
+0.90 V sample 22 moves by 1.07 mV, while sample 14, with the largest offset
+(3.68 mV), moves by 0.05 mV.
+
+The decision time meets its 5 ns budget at 0.48 V at every corner, with
+3.23 ns for the slowest sample at ss_cold. TT_DR10

@@ -191,3 +191,11 @@ Truncation tolerance put back for the converter runs
    converter decks leave it unset and run at the default relative tolerance
    with KLU, which gave the same codes as 1e-4 at the typical corner.
 
+Two offset frames in the dc bench
+   The dc bench's eight offset frames are alike in a noiseless transient run,
+   so a build of the logic with two was tried to cut the run by a third. At the
+   typical corner it stopped with the timestep too small at a main comparator
+   strobe of the late sign-change frame, where the eight-frame run, whose
+   strobes fall at other times, had converged at every corner and sample. The
+   bench keeps the product's eight offset frames.
+

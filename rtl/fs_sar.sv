@@ -67,12 +67,6 @@ module fs_sar #(
   localparam mode_t FirstMode = DISCARD_FRAMES > 0 ? Discard : OFFSET_FRAMES > 0 ? Offset : Normal;
   localparam int FirstFrames = DISCARD_FRAMES > 0 ? DISCARD_FRAMES - 1 : OFFSET_FRAMES > 0 ? OFFSET_FRAMES - 1 : 0;
 
-  // The offset sum is in half LSB and the estimate in quarter LSB, so the mean
-  // takes a shift by log2(OFFSET_FRAMES) - 1, rounded. OFFSET_FRAMES must be a
-  // power of two from 2 to 8.
-  localparam int OffsetShift = OFFSET_FRAMES > 1 ? $clog2(OFFSET_FRAMES) - 1 : 0;
-  localparam int OffsetRound = OffsetShift > 0 ? 1 << (OffsetShift - 1) : 0;
-
   logic [4:0] cycle;
   mode_t mode;
   logic [3:0] frames_left;
@@ -230,7 +224,7 @@ module fs_sar #(
     end else begin
       if (frames_left == 4'(OFFSET_FRAMES - 1)) offset_sum <= 13'(dac);
       else offset_sum <= offset_sum + 13'(dac);
-      if (frames_left == 0) offset_quarters <= 12'((14'(offset_sum) + 14'(dac) + 14'(OffsetRound)) >> OffsetShift);
+      if (frames_left == 0) offset_quarters <= 12'((14'(offset_sum) + 14'(dac) + 14'd2) >> 2);
     end
   end
 
