@@ -3,9 +3,10 @@ Comparator and swap switch figures
 
 ``make comparator`` runs the comparator and swap_ron benches at the slow corner
 (ss, 1.14 V, 0 C), nominal and with 30 mismatch samples. The figures below come
-from the schematic. The ss_cold column and the offset sigmas are from the
-comparator bench as ``make comparator`` runs it, and the tt and ff_hot columns
-are from single nominal runs of the same benches at those corners. The main
+from the schematic. The ss_cold column and its sigmas are from the two
+commands of ``make comparator``. The tt and ff_hot columns are from single
+nominal runs of the same benches at those corners, and the tt sigmas from a
+30-sample run at the typical corner. The main
 comparator is measured at four top-plate common modes (bottom, low, mid and
 high are 0.48, 0.55, 0.72 and 0.90 V). The noise figure is a ``.noise``
 estimate over the integration window of the input pair, the worst of the four
@@ -34,7 +35,7 @@ of the whole command, and every run had its own ``--out`` folder outside
      - 169 s
    * - D
      - ``signoff sim signoff/fagus_swap.toml comparator --corner tt --samples 30 --schematic -j 1``
-     - RUN_D_CPU
+     - 3057 s
    * - S
      - ``signoff sim signoff/fagus_swap.toml swap_ron headroom startup dip cdac --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 1``
      - 117 s
@@ -62,7 +63,7 @@ figures but not the main comparator's.
      - 5
      - C, A, C
    * - Main decision time sigma at 0.48 / 0.55 / 0.72 / 0.90 V (ps, 30 samples)
-     - TT_DEC_SIGMA
+     - 12 / 10 / 11 / 12
      - 18 / 15 / 14 / 15
      -
      -
@@ -74,19 +75,19 @@ figures but not the main comparator's.
      - 200
      - C, A, C
    * - Main offset sigma at 0.48 / 0.55 / 0.72 / 0.90 V (mV, 30 samples)
-     - TT_OFF_SIGMA
+     - 1.30 / 1.32 / 1.38 / 1.60
      - 1.30 / 1.31 / 1.36 / 1.55
      -
      - 2.5
      - D, B
    * - Main offset move from 0.72 to 0.48 V, sigma / worst sample (mV, 30 samples)
-     - TT_MOVE
+     - 0.20 / 0.39
      - 0.19 / 0.39
      -
-     - 0.2
+     - 0.2 (missed)
      - D, B
    * - Swap offset sigma at 0.6 / 1.0 V (mV, 30 samples)
-     - TT_SWAP_SIGMA
+     - 2.12 / 2.90
      - 2.05 / 2.91
      -
      - 3.5
@@ -127,16 +128,18 @@ bisection resolves 6 uV), so the nominal offsets are not listed. The swap
 comparator's offset is not given at 0.2 V common mode, because its NMOS pair
 is cut off there. A close decision always has both inputs near 0.6 V, and the
 full-scale case of 0.2 V against 1.0 V resolves in 1.36 ns at slow and cold
-(run A). TIGHTEST_MARGIN
+(run A). The main comparator's offset sigma is largest at the typical corner
+and 0.90 V, with 1.60 mV over 30 samples (run D) against 2.5 mV. An earlier
+40-sample run at that point gave 2.0 mV. It is not among the runs listed here.
 
 Common mode down to 0.48 V
 --------------------------
 
-VCMT droops with the previous code, so the top plates sit between about 0.49 V
-and 0.77 V at the strobes, with code 170 at slow and cold the low end. An
-offset that moves over this range becomes an error that depends on the code,
-and the complement turns it odd. The design review (DR10) takes a quarter LSB
-as the limit. With about 0.44 V/V from the input to the top plates and an LSB
+VCMT droops with the previous code. The design review (DR10) puts the top
+plates between about 0.49 V and 0.77 V at the strobes, with code 170 at slow
+and cold the low end. An offset that moves over this range becomes an error
+that depends on the code, and the complement turns it odd. The review takes a
+quarter LSB as the limit. With about 0.44 V/V from the input to the top plates and an LSB
 near 1.86 mV, that is about 0.2 mV at the top plates.
 
 The nominal figures at ss_cold come from run A and the mismatch figures from
@@ -167,13 +170,13 @@ within each sample, between its own trip points at 0.72 V and 0.48 V.
    * - Offset move from 0.72 V, sigma (mV)
      - 0.19
      - 0.15
-     - 0
+     -
      - 0.36
      - B
    * - Offset move from 0.72 V, worst sample (mV)
      - 0.39
      - 0.32
-     - 0
+     -
      - 0.69
      - B
    * - Nominal decision time (ns)
@@ -199,9 +202,10 @@ Without mismatch the offset does not move between 0.48 V and 0.72 V by more
 than the bisection step (6 uV). With mismatch it moves by 0.19 mV sigma, and 8
 of the 30 samples move by more than 0.2 mV. The worst (sample 22, from
 -0.74 mV at 0.72 V to -0.34 mV at 0.48 V) moves by 0.39 mV, which is about half
-an LSB at the input. The quarter-LSB criterion is therefore missed at ss_cold,
-and the review's remedy (a lower VCMT tap impedance, or a VCMT charge held
-constant from frame to frame) is needed. Most of the move lies between 0.55 V
+an LSB at the input. The quarter-LSB criterion is therefore missed at
+ss_cold. The review's remedy for this case is a lower VCMT tap impedance or a
+VCMT charge held constant from frame to frame, and the circuit does not have
+either yet. Most of the move lies between 0.55 V
 and 0.72 V, and little between 0.48 V and 0.55 V (0.04 mV sigma), so the
 spread of the top-plate common mode over the codes matters more than its
 lowest point. We think the current-factor mismatch of the input pair causes
@@ -210,5 +214,9 @@ the common mode, while the threshold share stays the same. Between 0.48 V and
 0.90 V sample 22 moves by 1.07 mV, while sample 14, with the largest offset
 (3.68 mV), moves by 0.05 mV.
 
-The decision time meets its 5 ns budget at 0.48 V at every corner, with
-3.23 ns for the slowest sample at ss_cold. TT_DR10
+The decision time meets its 5 ns budget at 0.48 V at every corner, and at
+every crossing in the corner crossings, with 3.23 ns for the slowest
+sample at ss_cold. The typical corner (run D) gives
+the same picture, with a move of 0.20 mV sigma from 0.72 V to 0.48 V, 11 of 30
+samples beyond 0.2 mV and 0.39 mV for the worst. Sample 22 is the worst at
+both corners, so the move follows the device mismatch more than the corner.

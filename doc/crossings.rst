@@ -77,8 +77,9 @@ Runs
 Every figure below comes from the schematic of each block, with no mismatch,
 simulated by ``signoff sim`` in the runs listed here. Each run had its own
 ``--out`` folder outside ``build/``, and the CPU time is user plus system time
-of the whole command. Run S repeats the same benches at the three signed-off
-corners, so that each crossing can be read against them.
+of the whole command. The crossing columns of the comparator table come from
+X2 and those of every other table from X1. Run S repeats the short benches at
+the three signed-off corners, so that each crossing can be read against them.
 
 .. list-table::
    :header-rows: 1
@@ -443,7 +444,7 @@ The span and its budget are the architecture's (Blocks). The common-mode budget
 is the range over which the comparator bench characterises the main
 comparator. The span follows the capacitor corner and hardly the transistors
 (848 mV with wcs capacitors, 852 mV typical, 855 mV with bcs), so the crossings
-give the same two values as the signed-off corners. The top-plate common mode
+give the same two values as ss_cold and ff_hot. The top-plate common mode
 stays within 0.11 V of the 0.70 V that this bench holds VCMT at. Note that the
 bench feeds VCMT from an ideal source through 1 kOhm, so it cannot show the
 droop of the real tap with the previous code. The comparator's figures at
@@ -568,8 +569,8 @@ The budgets are the architecture's (Blocks). The signed-off column comes from
 runs A and C of the comparator and swap switch figures. Without mismatch every
 trip point lies within 0.05 mV of zero, so offsets are left to the mismatch
 runs there. Every crossing meets its budgets. Above 0.5 V the hot slow corner
-is the slow one. At 0.55 V and 0.90 V ss_hot decides later than ss_cold
-(2.61 ns against 2.50 ns, 2.43 ns against 2.08 ns), and the swap comparator's
+is the slow one. From 0.55 V up ss_hot decides later than ss_cold (2.61 ns
+against 2.50 ns at 0.55 V, 2.43 ns against 2.08 ns at 0.90 V), and the swap comparator's
 2.52 ns is the slowest of any corner (2.25 ns at ss_cold). We think the lower
 mobility at 85 C sets the speed once the pair has gate drive to spare, while at
 0.48 V the higher thresholds at 0 C leave the least drive, so ss_cold stays the
@@ -586,6 +587,7 @@ is that of ss_cold:
 
 - The PMOS follower's VSG + VDSAT is 0.517 V at ss_cold_cap_bcs, against the
   architecture's 0.48 V target (0.54 V row met). The PMOS follower was kept at
-  320 um because a wider one rings after a swap flip (see the design failures).
+  320 um because a wider one rings after a swap flip (Design failures,
+  Follower pair and reference).
 - Because of it, the -RNEG point shows 1.32 mV of error at ss_cold_cap_bcs,
   against 0.08 to 0.40 mV at the other crossings. No row holds this figure.
