@@ -128,8 +128,12 @@ switches open. The second review read the converter with both in place.
        0.49 V at slow and cold, below the 0.55 V at which the main comparator
        had been characterised.
      - moderate
-     - The comparator bench covers 0.48 V. Its offset between 0.48 V and
-       0.72 V is compared with a quarter LSB in ``doc/comparator.rst``.
+     - The comparator bench covers 0.48 V. The offset moves by 0.19 mV sigma
+       between 0.72 V and 0.48 V at slow and cold (30 samples), against a
+       quarter LSB of about 0.2 mV, and 8 of the 30 samples move more (worst
+       0.39 mV). Not fixed. The top plates' range comes from the switching, so
+       a lower VCMT impedance does not reach it, and a pair of twice the width
+       gained only a quarter. The item stands in ``signoff/pending``.
      - ``make comparator`` (nominal and 30 samples at slow and cold), and the
        hold bench (``make modes``), which holds +0.2 V for four frames and
        prints VCMT and the top-plate common mode at the last strobe. The dc

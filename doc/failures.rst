@@ -199,3 +199,14 @@ Two offset frames in the dc bench
    strobes fall at other times, had converged at every corner and sample. The
    bench keeps the product's eight offset frames.
 
+Main comparator offset that moves with the common mode
+   The top plates reach 0.48 V at slow and cold, and between 0.72 V and
+   0.48 V the main comparator's offset moves by 0.19 mV sigma over 30 samples,
+   with 8 samples beyond the quarter LSB (about 0.2 mV) that the design review
+   allows. The nominal offset does not move. An input pair of twice the width
+   (200 um) moved it by 0.106 mV sigma against 0.138 mV over the same 15
+   samples, about what the doubled area alone gives, and slowed the decision
+   at 0.48 V from 3.2 ns to 3.8 ns. A wider pair alone cannot bring the worst
+   samples under the limit, so the comparator was left as it is and the item
+   stays open.
+
