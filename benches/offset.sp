@@ -50,6 +50,10 @@ rd0 dac_low dac0 200
 
 xadc vinp vinn vref trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 swp cmp vcm vdd vss fs_adc
 
+* KLU finds the operating point of every mismatch sample, where the default
+* solver's gmin and source stepping failed on one of the thirty.
+.options klu
+
 .save v(xadc.topp) v(xadc.topn)
 .control
 tran 0.2n 402n

@@ -210,3 +210,21 @@ Main comparator offset that moves with the common mode
    samples under the limit, so the comparator was left as it is and the item
    stays open.
 
+CI time
+-------
+
+CI over 30 minutes
+   The code-error rows need ten whole-converter dc runs (the typical corner,
+   and three samples at each of the three corners), and each one was about
+   16 minutes of one core at 13 us, so CI took 55 minutes on 8 cores. Three
+   attempts were made. First, the dc bench starts from the operating point
+   with the logic built without discarded frames (9.5 us), runs at the default
+   relative tolerance with KLU and steps of at most 2 ns, and gives the same
+   codes at the typical corner as at 1e-4. That leaves 11.7 minutes of CPU on
+   an idle machine and 15 to 16 minutes with all eight cores busy, and the
+   offset bench went from about 2.75 to about 1 minute a sample. Second, the
+   truncation tolerance put back to 7, and third, two offset frames, are the
+   two notes above, and both stopped with the timestep too small. The ten dc
+   runs still fill two rounds of the eight cores, so CI stays over its aim and
+   the item stands in ``signoff/pending``.
+
