@@ -151,11 +151,13 @@ switches open. The second review read the converter with both in place.
        need about a dozen, and CI took 55 minutes on 8 cores.
      - serious
      - The dc and hold benches start from the operating point with the logic
-       built without discarded frames, run at the default tolerance with KLU,
-       and the offset bench cuts each frame's conversion short. The follower
+       built without discarded frames and run at the default tolerance with
+       KLU, and the offset bench cuts each frame's conversion short. The follower
        pair and swap switches are simulated from their extraction with each
        device's fingers merged back into the schematic's instances. The power
-       bench runs the logic's cells alone for one frame.
+       bench runs the logic's cells alone for one frame, beside the converter.
+       CI still runs over its 30-minute aim, because the ten dc runs fill two
+       rounds of the cores, and the item stands in ``signoff/pending``.
      - The CI wall time and each bench's CPU time in the README.
    * - DR13
      - At the typical corner +0.35 V read 190 against 191.2 on the fitted line

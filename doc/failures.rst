@@ -210,6 +210,13 @@ Main comparator offset that moves with the common mode
    samples under the limit, so the comparator was left as it is and the item
    stays open.
 
+No operating point for one offset sample
+   With the common-mode sense in place and the core extracted, sample 24 of
+   the offset bench's 30 found no operating point: gmin stepping, source
+   stepping and the transient fallback all failed, and the row had no figure.
+   The bench now runs on KLU, which solves the operating point of all 30
+   samples at the same tolerance.
+
 CI time
 -------
 

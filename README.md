@@ -9,62 +9,153 @@ The buffer is a pair of deliberately unlike source followers. A StrongARM swap
 comparator decides which input is higher, and CMOS switches route that input to
 an NMOS follower and the lower one to a PMOS follower, so each follower covers
 only half the range. The pair's level shift of about 0.8 V is cancelled in the
-CDAC by a replica pair on VCM that drives a level-shift section of the same size
-as the signal section. SWAP is the sign bit, the SAR resolves the magnitude in
-nine bits and a half-LSB step, and the conversion control removes the residual
-offset, measured in offset frames with the follower gates on VCM, before it
-applies the sign.
+CDAC by a replica pair that drives a level-shift section of the same size as the
+signal section. The replica gates sit on the input's own common mode (CMS),
+sensed through about 310 kOhm a side, so the followers see the same gate common
+mode in the offset frames, when their gates are tied to CMS, as in normal
+frames. SWAP is the sign bit, the SAR resolves the magnitude in nine bits and a
+half-LSB step, and the conversion control removes the residual offset measured
+in the offset frames before it applies the sign. VCM, a tap of the reference
+divider, is brought out as the target for the driver's common-mode loop.
 
 ```
  VINP, VINN ─┬─► fs_swap ── GN, GP ──► fs_followers ── FN, FP ──► fs_cdac ── TOPP, TOPN ──► fs_strongarm (main) ── CMP
-             │     ▲ SWP                  ▲ VCM      └─ RP, RN ──►   ▲                                            │
-             └─► fs_strongarm (swap)      fs_iref ── IBN, IBP, VCM, VCMT                                          ▼
-                        ▲ CKS        CLK 64 MHz, RST_N, CAL ──► fs_sar ── TRK SMP SHORT DAC[9:0] CKC ──► DOUT[9:0], DVALID
+             │     ▲ SWP     ▲ CMS        ▲ CMS      └─ RP, RN ──►   ▲                                            │
+             ├─► fs_strongarm (swap)      fs_iref ── IBN, IBP, VCM (out), VCMT                                    ▼
+             └─► fs_cmsense ── CMS  ▲ CKS   CLK 64 MHz, RST_N, CAL ──► fs_sar ── TRK SMP SHORT DAC[9:0] CKC ──► DOUT[9:0], DVALID
 ```
+
+The swap switches and the follower pair are drawn (`layout/`, below), and every
+converter bench simulates them from their extraction. The other blocks are
+schematics with estimated wire loads in `cells/fs_adc.spice`.
+
+| fs_swap | fs_followers |
+|---|---|
+| ![fs_swap layout](doc/fs_swap_layout.png) | ![fs_followers layout](doc/fs_followers_layout.png) |
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated
-with `signoff sim` on the named bench, by the runs that went into this version.
-The extracted-core rows (offset, settling) still stand on the schematic, and
-the layout of the swap switches and the follower pair is an open item. CI's own
-`signoff run` repeats every row, with mismatch where the row asks for it, and
-its report in `build/signoff/fagus_swap/report.json` is the one that counts.
+Every figure below comes from one run of the README's test command on a clean
+clone of commit 78a2edb (`.ci/run` on 2026-12-23, ending `SIGNOFF OPEN` on the open
+items only), so from CI's own `signoff run`. Later commits change documents only.
+The follower pair and the swap switches come from their extraction in every
+row, and the other blocks from their schematics with estimated wire loads.
+The report of that run is `build/signoff/fagus_swap/report.json`, and only its
+last line decides what is signed off.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench, run |
-|---|---|---|---|---|---|
-| Code error, eight DC inputs, transistors | 2 LSB (tt), 4 LSB | 1.19 | 0.81 | 0.83 | dc, nominal at each corner |
-| Codes at +/-0.80 V against the fitted gain (own row) | 4 LSB | 0.01 | 0.41 | 0.17 | dc, nominal at each corner |
-| Residual pair offset, sigma | 5 mV (stretch 2.5 mV) | 1.62 mV | | | offset, 30 samples at tt |
-| Follower settling, full-scale and swap-flip steps | 0.5 LSB | 0.069 | 0.011 | 0.052 | settle |
-| Follower VGS + VDSAT at zero input | 0.54 V | 0.439 | 0.517 | 0.356 | headroom |
-| Reference start-up to 1% | 2 us | 0.79 | 0.96 | 0.62 | startup, fast and slow ramps |
-| Total power, 2 MS/s | 400 uW | not measured | | | power: its operating point with the logic as standard-cell transistors does not converge |
-| SNDR, SFDR, model agreement | 50 dB, 56 dB, 1 LSB | open | | | the model is not built yet |
+| Row | Limit | tt | ss_cold | ff_hot | Worst, margin | Bench |
+|---|---|---|---|---|---|---|
+| Code error, eight DC inputs and the late sign change, nominal | 2 LSB | 0.80 | | | 0.80, 1.20 LSB | dc |
+| The same, three mismatch samples at each corner | 4 LSB | 0.85 | 1.59 | 0.64 | 1.59, 2.41 LSB | dc |
+| Codes at +/-0.80 V against the fitted gain (own row), three samples | 4 LSB | 1.74 | 0.74 | 0.45 | 1.74, 2.26 LSB | dc |
+| Residual pair offset, sigma of 30 samples | 5 mV (stretch 2.5 mV) | 1.79 mV | | | 1.79, 3.21 mV (stretch 0.71 mV) | offset |
+| Follower settling, full-scale steps and the late swap flip | 0.5 LSB | 0.033 | 0.247 | 0.016 | 0.247, 0.253 LSB | settle |
+| Follower VGS + VDSAT at zero input | 0.54 V | | 0.517 | | 0.517, 0.023 V | headroom |
+| Reference start-up to 1%, fast and slow ramps | 2 us | 0.81 | 0.99 | 0.62 | 0.99, 1.01 us | startup |
+| Reference restart after supply dips (own row) | 2 us | 0.81 | 0.96 | 0.64 | 0.96, 1.04 us | dip |
+| Total power, 2 MS/s, normal frames | 400 uW | 305.4 | | | 305.4, 94.6 uW | power |
+| Follower time constant into CM (fs_followers, drawn block alone) | 2.2 ns | 1.55 | 1.52 | 1.64 | 1.64, 0.56 ns | follower_tau |
+| Swap switch on-resistance at 0.6 V (fs_swap, drawn block alone) | 3 kOhm | 0.34 | 1.81 | 0.11 | 1.81, 1.19 kOhm | fs_swap_ron |
+| SNDR, SFDR, model agreement | 50 dB, 56 dB, 1 LSB | open | | | | the model is not built yet |
+| Logic testbench, reset test, flow slack and routing | | open | | | | not built yet |
 
-Gain error against the nominal 1.85 mV LSB is +1.1% at tt (dc bench),
-reported and not judged. The power bench has not yet given a figure, because
-ngspice finds no operating point for the converter with its 485 standard cells
-as transistors, and the row stays open. Once it runs, it measures a discarded
-frame after reset, in which the swap comparator is idle, since the standard
-cells are too slow to simulate up to the first normal frame. The comparator
-figures that `make comparator` records are in `doc/comparator.rst`.
+The two drawn blocks' own rows run on their Magic extraction in their own
+configurations, which also pass DRC and LVS.
 
+Extracted beside schematic, for the two rows that the specification sets on
+the extracted core: settling is 0.033 / 0.247 / 0.016 LSB on the extracted core
+and 0.041 / 0.032 / 0.040 LSB on the schematic (settle bench, nominal, tt /
+ss_cold / ff_hot, the schematic runs by `signoff sim ... settle --schematic`
+without the GN and GP wire loads that the extraction now carries). The late
+swap flip at slow and cold is where the drawn core's parasitics cost the most,
+and half the row's margin is left there. The offset row has not been rerun on the schematic since the
+common-mode sense was added, and its earlier schematic figure (1.62 mV) belongs
+to the circuit without it.
+
+Gain error against the nominal 1.85 mV LSB is -0.73% at the typical
+corner (dc bench, nominal), reported and not judged.
+
+Power breaks down as follows at the typical corner (power bench, nominal,
+extracted core). The converter runs over seven normal frames at 2 MS/s with a
+near-Nyquist -1 dBFS tone and the swap comparator strobing, and the
+clock-gated logic's standard cells run one normal frame on their own supply.
+
+| Block | Power (uW) |
+|---|---|
+| Main followers (118.6 uA) | 142.4 |
+| Replica followers (52.5 uA) | 63.0 |
+| Reference, mirrors and dividers | 21.4 |
+| Comparators | 20.4 |
+| CDAC and its drivers | 7.1 |
+| Not assigned to a branch | -2.6 |
+| Logic, clock-gated standard cells | 53.7 |
+| Total | 305.4 |
+
+The block currents are the supply-side branch currents of each block, so the
+small rest that no branch measures (drivers and displacement currents) is
+listed as it comes out.
+
+### Common mode, modes and crossings
+
+These runs are outside CI and were made with the benches of this version at
+the typical corner, on the extracted core.
+
+| Run (`make modes`, tt) | What it shows | Result |
+|---|---|---|
+| dc at input common mode 0.58 V | DR8: offset frames see the input's own common mode | code error 1.40 LSB; +/-4 mV read +/-2 and +/-50 mV read +/-27, as at 0.60 V |
+| dc at input common mode 0.62 V | the same, 20 mV above | code error 0.42 LSB; the same +/-4 mV and +/-50 mV codes |
+| hold, +0.2 V for four frames | DR10: VCMT and the top plates at the last strobe | code +107 in all four frames; VCMT 0.651 to 0.646 V and the top plates 0.515 to 0.505 V at the last strobe |
+| ramp, RST_N released halfway up a 1 us supply ramp | the discarded frames cover the start-up | first normal codes +376 and -376 at +/-0.7 V, the same as the dc bench's settled start |
+| ramp, then inputs at the rails | overload and recovery | +1.2 V reads +452 and -1.2 V reads -452 (no wrap), and the next frames at +/-4 mV read +/-2 |
+
+The block benches at the crossings of the specification's ranges that the
+three signed-off corners do not reach are in `doc/crossings.rst`, and the main
+comparator's figures down to 0.48 V are in `doc/comparator.rst`. No crossing
+misses a row or a block budget. The PMOS follower's design target of 0.48 V
+for VSG + VDSAT is missed at the crossings with slow cold devices, as at
+ss_cold (0.517 V against the row's 0.54 V), and the main comparator's offset
+moves with its common mode by more than the review allows in 8 of 30 samples
+(`signoff/pending`).
+
+### CPU time
+
+Each bench's CPU time for one run, as the clean-clone CI run measured it with
+all eight cores busy (the run's wall time on its own core, from its folder's
+file times), and for the dc bench also on an otherwise idle machine:
+
+| Bench | Runs in CI | CPU time of one run |
+|---|---|---|
+| dc | 10 | 15.4 to 17.1 min (11.7 min idle, tt) |
+| power (two decks side by side) | 1 | 8.0 min (7.8 and 7.4 min of CPU per deck) |
+| settle | 3 | 7.2 to 7.6 min |
+| offset | 30 | 0.3 to 2.1 min |
+| startup, dip, headroom | 7 | under 10 s |
+| fs_followers and fs_swap configurations, whole | 2 | 1.2 and 0.5 min |
+
+The whole `.ci/run` took 36.7 minutes on 8 cores (about 9 minutes of it shared
+with three other settle runs), over its 30-minute aim, because
+the ten dc runs fill two rounds of the cores (the item stands in
+`signoff/pending`). `make modes` takes about 15 minutes of one core for each of
+its four converter runs, `make comparator` about 50 minutes (30 samples), and
+`make crossings` about 15 minutes.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
 machine, besides ngspice 45 with XSPICE and Icarus (for d_cosim), Icarus
-Verilog, Yosys with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`.
-`signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is
-signed off. Until every row is met, the run ends in `SIGNOFF OPEN` with the open
-items listed in `signoff/pending`.
+Verilog, Yosys with read_slang, KLayout with the kit's PCells, Magic, Netgen
+and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` prints a verdict as
+its last line, and only `SIGNOFF PASS` is signed off. Until every row is met,
+the run ends in `SIGNOFF OPEN` with the open items listed in `signoff/pending`.
 
 Hold RST_N low until the supply is valid. After reset the converter discards
 eight frames while the bias settles, then averages eight offset frames, so the
 first DVALID comes about 8.5 us after RST_N rises, at the end of the seventeenth
 frame. CAL, seen by cycle 30 of a frame, repeats the offset frames (without the
-discarded ones) from the frame after.
+discarded ones) from the frame after. The driver should hold its output common
+mode on VCM. The code-error row holds for an input common mode within 20 mV of
+0.6 V at the typical corner (table above), and the headroom row leaves about
+20 mV above 0.6 V at slow, 1.14 V and 0 C.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -73,15 +164,22 @@ make dc      # converts the eight DC inputs at the typical corner and prints the
 make test    # measurement tests, signoff run on each configuration, the open items
 ```
 
-`.ci/run` installs what CI needs and calls `make test`.
+`.ci/run` installs what CI needs and calls `make test`. Three more targets
+make the records that CI does not: `make comparator` (the comparators at slow
+and cold, nominal and with 30 samples), `make crossings` (each block's
+shortest bench at the crossings) and `make modes` (the converter at input
+common mode 0.58 V and 0.62 V, one input held for four frames, and reset
+during the supply ramp with overload frames).
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and the top level `fs_adc` with its estimated wire loads |
-| `rtl/fs_sar.sv` | conversion control |
-| `benches/` | ngspice decks, one for each bench in `signoff/fagus_swap.toml` |
+| `layout/` | KLayout scripts that draw fs_swap and fs_followers from the kit's PCells |
+| `rtl/fs_sar.sv` | conversion control, clock-gated |
+| `benches/` | ngspice decks, one for each bench in the configurations |
 | `measure/` | figures computed from what the decks write (code error, settling error, offset referral, power) |
 | `budget/budget.py` | noise and distortion budget against the SNDR row |
-| `scripts/` | synthesis onto the kit's standard cells for the power bench |
-| `signoff/` | configuration, the copy of the locked limits, the open items |
-| `doc/` | design review and design failures |
+| `scripts/` | synthesis onto the kit's standard cells, and the extracted netlists with each device's fingers merged back |
+| `signoff/` | configurations (the converter, and each drawn block), the copy of the locked limits, the open items |
+| `sweeps/` | the crossing corners for `make crossings` |
+| `doc/` | design review, design failures, comparator figures, crossings, layout pictures |
