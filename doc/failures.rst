@@ -228,7 +228,7 @@ CI over 30 minutes
    with the logic built without discarded frames (9.5 us), runs at the default
    relative tolerance with KLU and steps of at most 2 ns, and gives the same
    codes at the typical corner as at 1e-4. That leaves 11.7 minutes of CPU on
-   an idle machine and 15 to 16 minutes with all eight cores busy, and the
+   an idle machine and 15 to 17 minutes with all eight cores busy, and the
    offset bench went from about 2.75 to about 1 minute a sample. Second, the
    truncation tolerance put back to 7, and third, two offset frames, are the
    two notes above, and both stopped with the timestep too small. The ten dc
