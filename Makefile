@@ -3,7 +3,7 @@ PYTHON ?= python3
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG = signoff/fagus_swap.toml
 
-.PHONY: all rtl synth layout dc test measure-tests signoff comparator crossings modes clean
+.PHONY: all rtl synth layout dc flow test measure-tests signoff comparator crossings modes clean
 
 all: rtl synth layout
 
@@ -52,6 +52,10 @@ build/logic/%_cells.spice: build/logic/%.json scripts/cells_to_spice.py
 dc: all
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 	grep -h "^input" build/signoff/fagus_swap.sim.dc/spec/dc/tt/post.log
+
+# the conversion control through the kit's stock OpenROAD flow, slack and routing
+flow:
+	$(PYTHON) flow/run_flow.py
 
 measure-tests:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest

@@ -51,8 +51,10 @@ rd0 dac_low dac0 200
 xadc vinp vinn vref trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 swp cmp vcm vdd vss fs_adc
 
 * KLU finds the operating point of every mismatch sample, where the default
-* solver's gmin and source stepping failed on one of the thirty.
-.options klu
+* solver's gmin and source stepping failed on one of the thirty. At the default
+* relative tolerance the first ten samples' residuals move by 0.05 mV typically
+* (0.23 mV at most) and their sigma by 2%, at half the CPU time.
+.options klu reltol=1e-3
 
 .save v(xadc.topp) v(xadc.topn)
 .control

@@ -210,6 +210,19 @@ Main comparator offset that moves with the common mode
    samples under the limit, so the comparator was left as it is and the item
    stays open.
 
+   Four more variants were run over the same 30 samples at slow and cold
+   (``make comparator``'s mismatch command on a copy of the tree). Larger
+   integration capacitors helped most, because part of the move is the latch's
+   offset referred through an integration gain that changes with the common
+   mode: 8.5 um squares gave 0.152 mV sigma (worst 0.32 mV, 7 samples over)
+   with the decision at 0.48 V slowed from 3.2 to 4.1 ns, and 10 um squares
+   0.137 mV (worst 0.30 mV, 6 over) at 4.8 ns, against the 5 ns budget. A
+   latch of twice the length changed nothing (0.190 mV), and a tail of twice
+   the width made it worse (0.233 mV), because the pair then leaves weak
+   inversion at the high end. Bringing the worst sample under 0.2 mV this way
+   would need capacitors that break the decision-time budget, so the
+   comparator keeps its sizes.
+
 No operating point for one offset sample
    With the common-mode sense in place and the core extracted, sample 24 of
    the offset bench's 30 found no operating point: gmin stepping, source
@@ -235,3 +248,16 @@ CI over 30 minutes
    runs still fill two rounds of the eight cores, so CI stays over its aim and
    the item stands in ``signoff/pending``.
 
+
+Looser charge, truncation and voltage tolerances
+   Profiling a 2 us run at the typical corner showed 87% of its CPU in device
+   evaluation (about 370 PSP transistors, 3.3 ms an iteration), so only fewer
+   time points could help. Three more settings were run over the whole dc
+   bench and compared code by code with the CI run of the same sample. The
+   charge tolerance at 1e-12 (2.5 times faster) moved codes by up to 31 LSB,
+   and at 1e-13 (1.5 times faster) by up to 12 LSB at the typical corner. The
+   truncation tolerance back at 7 (1.6 times faster) stopped the typical and
+   slow-cold runs with the timestep too small, as before, and moved codes by
+   up to 2 LSB in the first fast-hot sample. A voltage tolerance of 1e-5 or
+   1e-4 saved no time at all. The converter decks keep ngspice's default
+   tolerances at a relative tolerance of 1e-3.

@@ -152,7 +152,8 @@ Hold RST_N low until the supply is valid. After reset the converter discards
 eight frames while the bias settles, then averages eight offset frames, so the
 first DVALID comes about 8.5 us after RST_N rises, at the end of the seventeenth
 frame. CAL, seen by cycle 30 of a frame, repeats the offset frames (without the
-discarded ones) from the frame after. The driver should hold its output common
+discarded ones) from the frame after. A CAL during the discarded frames or an
+offset frame other than the last is taken by the run under way. The driver should hold its output common
 mode on VCM. The code-error row holds for an input common mode within 20 mV of
 0.6 V at the typical corner (table above), and the headroom row leaves about
 20 mV above 0.6 V at slow, 1.14 V and 0 C.
