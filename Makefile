@@ -3,7 +3,7 @@ PYTHON ?= python3
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG = signoff/fagus_swap.toml
 
-.PHONY: all rtl synth layout dc flow test measure-tests signoff comparator crossings modes clean
+.PHONY: all rtl synth layout dc flow plots test measure-tests signoff comparator crossings modes clean
 
 all: rtl synth layout
 
@@ -56,6 +56,11 @@ dc: all
 # the conversion control through the kit's stock OpenROAD flow, slack and routing
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# the datasheet's plots from the model bench's typical run that `make test` leaves
+# (needs matplotlib)
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/fagus_swap/spec/model/tt doc
 
 measure-tests:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest

@@ -32,16 +32,19 @@ switches open. The second review read the converter with both in place.
        whole word, rounded and saturated once (``rtl/fs_sar.sv``).
      - The dc bench's +/-4 mV inputs and its frame whose sign changes after
        the last swap strobe (rows ``code_error_typ`` and
-       ``code_error_corners``). The logic bench cases at ``r = -1`` and
-       ``r = -60`` come with the logic testbench, which is pending.
+       ``code_error_corners``), and the logic testbench's cases at ``r = -1``
+       and ``r = -60`` with SWAP at 0 and 1 and its +30 mV to -40 mV frame
+       (row ``logic_bench``). The planted fault ``dout_sign_from_swap``
+       writes SWAP then nine bits and must fail ``logic_bench``.
    * - DR2
      - The first comparison was made at code 0, which is -RNEG and carries no
        information, so bit 0 never got a trial.
      - serious
      - The DAC holds the MSB trial (code 256) from cycle 1 while TRK is still
        high, and ten strobes run on cycles 10 to 28.
-     - The dc bench (rows ``code_error_typ`` and ``code_error_corners``). The
-       logic bench's check of the DAC word at each strobe is pending.
+     - The dc bench (rows ``code_error_typ`` and ``code_error_corners``), and
+       the logic testbench's check of the DAC word at every main comparator
+       strobe (row ``logic_bench``).
    * - DR3
      - A swap flip at the last strobe steps FN - FP by 2|VD| (up to 167 mV) with
        12 ns left, about 2 LSB of residue at slow and cold with tau = 2.6 ns.
@@ -73,8 +76,11 @@ switches open. The second review read the converter with both in place.
      - major
      - Eight offset frames, a half-LSB step, two fraction bits through the
        subtraction and the complement, one rounding at DOUT.
-     - The dc bench (the offset is the converter's own). The model carrying
-       ``e`` and the ``sfdr`` row are pending with the model.
+     - The dc bench (the offset is the converter's own), the logic
+       testbench's offset estimates at every quarter-LSB fraction with inputs
+       swept through zero after each (row ``logic_bench``), and the model,
+       which rounds its offset estimate as ``fs_sar`` does (rows ``sndr`` and
+       ``sfdr``).
    * - DR7
      - The main comparator's offset was missing from the range below zero, and
        DC inputs near +/-0.8 V could clip.
@@ -132,8 +138,10 @@ switches open. The second review read the converter with both in place.
        between 0.72 V and 0.48 V at slow and cold (30 samples), against a
        quarter LSB of about 0.2 mV, and 8 of the 30 samples move more (worst
        0.39 mV). Not fixed. The top plates' range comes from the switching, so
-       a lower VCMT impedance does not reach it, and a pair of twice the width
-       gained only a quarter. The item stands in ``signoff/pending``.
+       a lower VCMT impedance does not reach it. A pair of twice the width
+       gained only a quarter, and larger integration capacitors reach the
+       5 ns decision budget before the worst sample is within the limit
+       (Design failures). The item stands in ``signoff/pending``.
      - ``make comparator`` (nominal and 30 samples at slow and cold), and the
        hold bench (``make modes``), which holds +0.2 V for four frames and
        prints VCMT and the top-plate common mode at the last strobe. The dc
@@ -164,8 +172,17 @@ switches open. The second review read the converter with both in place.
        and +0.70 V read 383 against 382.4, a step of 0.8 to 2.8 LSB where the
        magnitude crosses 256.
      - moderate
-     - Not fixed yet. The converter model's CDAC block run, which measures the
-       weights of the + half and - half bits with their real switches and
-       comparator load, is where the cause is to be found.
-     - Pending with the model (rows ``sndr``, ``sfdr``, ``model_agreement``).
+     - Carried in the model, not fixed in the circuit. The model bench's CDAC
+       run puts every bit weight within 0.01 LSB of the netlist's capacitor
+       ratios and the MSB carry at 0.518 LSB, so the CDAC is not the cause. Its
+       settle run shows the swap comparator's strobe at cycle 7 kicking the
+       inputs, and the 5 kOhm inputs not recovering in the 15.6 ns left before
+       sampling. The sampled magnitude then runs ahead of the static transfer
+       by a growing amount above about 0.5 V (+1.3 mV at 0.70 V, +2.8 mV at
+       0.80 V at the typical corner), which is the dc bench's residual pattern
+       rather than a step at 256. It costs SFDR (62.0 dB with it, 78.6 dB
+       without it, model at tt).
+     - The model bench (rows ``sndr``, ``sfdr`` and ``model_agreement`` at every
+       corner), which carries the measured excess and agrees with the dc
+       codes within the row.
 

@@ -140,6 +140,25 @@ Planted faults that the rows did not see
    14 mV. With the start-up capacitor on VDD in place of VSS, the reference still
    started in 0.74 us at the typical corner.
 
+Swap comparator kick at the last strobe
+   The dc codes above 256 read up to 0.8 LSB off a straight line at the
+   typical corner, which looked like a step in the CDAC. The model bench's
+   CDAC run found the bit weights right to 0.01 LSB. The cause is the swap
+   comparator's strobe at cycle 7, whose kick on the 5 kOhm inputs has not died
+   out 15.6 ns later at the sampling edge and grows with the input, so large
+   inputs sample up to 2.8 mV high. The settle bench cannot show it, because
+   its reference front end sees the same kick. It is carried in the model, and
+   the circuit is unchanged. An isolating stage ahead of the swap comparator's
+   gates is the likely fix.
+
+Main comparator trip point with floating top plates
+   With the top plates floating, as in conversion, the main comparator trips
+   near -0.31 mV at the typical corner, where the comparator bench's 500 Ohm
+   sources find about zero, and in the CDAC run near-threshold decisions moved
+   by up to 0.6 mV with the codes before them. The constant part is removed by
+   the offset estimate. The code-dependent part is not in the model and its
+   cause was not found.
+
 Layout and extraction
 ---------------------
 

@@ -1,0 +1,1 @@
+"""fagus-swap converter model."""

@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+
+from model import converter, measures
+from model.blocks import (Cdac, CdacRun, Comparators, ModelError, Parameters, crossings, echoed, front_from_run,
+                          read_table)
+
+SAMPLES = 4096
+TONE_BIN = 2047
+
+
+def tone(*spurs):
+    """A full tone in TONE_BIN plus (bin, dBc) spurs."""
+    moments = np.arange(SAMPLES)
+    codes = 400 * np.sin(2 * np.pi * TONE_BIN * moments / SAMPLES + 0.3)
+    for where, dbc in spurs:
+        codes += 400 * 10 ** (dbc / 20) * np.sin(2 * np.pi * where * moments / SAMPLES + 1.1)
+    return codes
+
+
+# spectrum
+
+def test_one_spur_sets_both_figures():
+    sndr, sfdr = measures.sndr_sfdr(tone((1000, -60)), TONE_BIN)
+    assert sndr == pytest.approx(60.0, abs=0.01)
+    assert sfdr == pytest.approx(60.0, abs=0.01)
+
+
+def test_second_spur_lowers_sndr_only():
+    sndr, sfdr = measures.sndr_sfdr(tone((1000, -60), (333, -70)), TONE_BIN)
+    assert sndr == pytest.approx(-10 * np.log10(1e-6 + 1e-7), abs=0.01)
+    assert sfdr == pytest.approx(60.0, abs=0.01)
+
+
+def test_spur_at_nyquist_counts_once():
+    # every sample of a Nyquist cosine is +-a, so its power is a^2, twice a sine's
+    moments = np.arange(SAMPLES)
+    codes = tone() + 400 * 1e-3 * np.cos(np.pi * moments)
+    assert measures.sndr_sfdr(codes, TONE_BIN)[1] == pytest.approx(60.0 - 10 * np.log10(2), abs=0.01)
+
+
+def test_a_record_without_its_tone_fails():
+    with pytest.raises(ModelError):
+        measures.sndr_sfdr(tone()[: SAMPLES - 1], TONE_BIN)
+    with pytest.raises(ModelError):
+        measures.sndr_sfdr(tone(), 1000)
+    codes = tone()
+    codes[5] = np.nan
+    with pytest.raises(ModelError):
+        measures.sndr_sfdr(codes, TONE_BIN)
+
+
+# agreement with the transistor codes
+
+def test_agreement_is_the_worst_input_either_way():
+    model = {0.7: 376, 0.35: 187, -0.35: -187}
+    transistors = {0.7: 375, 0.35: 190, -0.35: -186}
+    assert measures.agreement(model, transistors) == 3
+    assert measures.agreement(transistors, model) == 3
+    assert measures.agreement({0.7: 379, 0.35: 187, -0.35: -187}, transistors) == 4
+
+
+def test_agreement_needs_every_transistor_input():
+    with pytest.raises(ModelError):
+        measures.agreement({0.7: 376}, {0.7: 376, 0.35: 187})
+    with pytest.raises(ModelError):
+        measures.agreement({0.7: 376}, {})
+
+
+# correction, as fs_sar does it
+
+@pytest.mark.parametrize("word, quarters, swap, expected", [
+    (118, 240, False, -1),  # r = -1
+    (118, 240, True, 1),  # r = -1, sign changed after the swap decision
+    (0, 240, False, -60),  # r = -60
+    (0, 240, True, 60),
+    (121, 240, False, 1),  # r = +0.5 rounds up
+    (121, 240, True, -1),
+    (1023, 0, False, 511),  # saturation
+    (1023, 0, True, -512),
+    (0, 4095, False, -512),
+    (0, 4095, True, 511),
+])
+def test_correction_by_hand(word, quarters, swap, expected):
+    assert converter.correct([word], [swap], quarters)[0] == expected
+
+
+def test_offset_estimate_keeps_two_fraction_bits():
+    assert converter.offset_quarters([120] * 8) == 240
+    assert converter.offset_quarters([120] * 7 + [121]) == 240
+    assert converter.offset_quarters([121] * 8) == 242
+    with pytest.raises(ValueError):
+        converter.offset_quarters([120] * 7)
+
+
+# SAR search on ideal weights
+
+def ideal_parameters(offset=0.0):
+    units = [0.5] + [float(2 ** (bit - 1)) for bit in range(1, 10)]
+    cdac = Cdac(units, {"TOPP": 3e-12, "TOPN": 3e-12}, {}, {})
+    run = CdacRun(top_gain=0.5, bit_mv=[0.0] * 10)
+    parameters = Parameters(front=None, settle=None, comparators=Comparators([offset, offset], 0.0, 0.0),
+                            cdac=cdac, run=run, temperature_c=27)
+    parameters.code_zero_v, parameters.lsb_v = 0.0, 1e-3
+    return parameters
+
+
+def test_search_finds_the_half_lsb_word():
+    words = converter.search(ideal_parameters(), [0.1005 + 1e-6, 0.1005 - 1e-6, 0.0003], converter.Noise())
+    assert list(words) == [201, 200, 0]
+
+
+def test_comparator_offset_moves_the_code_its_way():
+    # a trip point 1 mV high at the top plates is 2 LSB of magnitude at a gain of 0.5
+    words = converter.search(ideal_parameters(offset=1e-3), [0.1001], converter.Noise())
+    assert words[0] == 204
+
+
+# linearity
+
+def test_missing_code_gives_dnl_of_minus_one():
+    inputs = np.linspace(0, 0.1, 20001)
+    codes = np.floor(inputs / 1e-3).astype(int)
+    codes[codes == 50] = 51
+    steps, levels, dnl, inl = measures.linearity(inputs, codes)
+    assert dnl[list(steps).index(50)] == pytest.approx(-1, abs=0.02)
+    assert dnl[list(steps).index(51)] == pytest.approx(1, abs=0.02)
+    assert max(abs(dnl[list(steps).index(20)]), abs(dnl[list(steps).index(80)])) < 0.02
+
+
+def test_falling_codes_fail():
+    with pytest.raises(ModelError):
+        measures.linearity([0, 1, 2] * 10, [0] * 30)
+
+
+# ngspice output
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ModelError):
+        read_table(tmp_path / "model_front.txt")
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "model_cdac.txt"
+    path.write_text("time v(topp) v(topn)\n0 0.7 0.7\n1e-9 0.7\n2e-9 0.7 0.7\n")
+    with pytest.raises(ModelError):
+        read_table(path)
+    path.write_text("time v(topp) v(topn)\n0 0.7 0.7\n1e-9 0.7 nan\n2e-9 0.7 0.7\n")
+    with pytest.raises(ModelError):
+        read_table(path)
+
+
+def test_log_without_its_value_fails(tmp_path):
+    path = tmp_path / "model_comparator.log"
+    path.write_text("main_offset_mv = 0.1 at 0.55 V\nmain_noise_uv = \n")
+    assert echoed(path, "main_offset_mv") == [0.1]
+    with pytest.raises(ModelError):
+        echoed(path, "main_noise_uv")
+    with pytest.raises(ModelError):
+        echoed(path, "swap_offset_mv")
+
+
+def test_front_sweep_must_rise(tmp_path):
+    inputs = np.arange(-0.2, 0.8501, 0.05)
+    magnitudes = 0.89 * inputs
+    magnitudes[5] = magnitudes[4]
+    rows = "".join(f"{x:.4f} {x:.4f} 0 0 0 0 {y:.6f}\n" for x, y in zip(inputs, magnitudes))
+    (tmp_path / "model_front.txt").write_text("v-sweep v(vd) v(fn) v(fp) v(rn) v(rp) magnitude\n" + rows)
+    (tmp_path / "model_front.log").write_text("track_delay_ns = 5.6 at 0.05 V\n" * 3)
+    with pytest.raises(ModelError):
+        front_from_run(tmp_path)
+
+
+def test_crossing_between_readings():
+    assert crossings([(511, -0.25e-3), (510, -0.65e-3), (509, -1.05e-3)]) == pytest.approx([511.625])
+    assert crossings([(520, 0.4e-3), (524, 2.0e-3)]) == pytest.approx([519])
+    with pytest.raises(ModelError):
+        crossings([(511, -0.25e-3), (510, 0.15e-3)])
+    with pytest.raises(ModelError):
+        crossings([(511, 0.25e-3), (511, 0.26e-3)])
+
+
+def test_crossings_on_both_sides_of_a_short_msb():
+    # 512 sits 26 half-LSB words (0.4 mV each) below 511, so one magnitude
+    # meets a threshold on each side of the carry
+    readings = [(508, 1.4e-3), (510, 2.2e-3), (511, 2.6e-3), (512, -8.0e-3), (513, -7.6e-3), (516, -6.4e-3)]
+    assert crossings(readings) == pytest.approx([504.5, 532])
