@@ -164,8 +164,10 @@ switches open. The second review read the converter with both in place.
        pair and swap switches are simulated from their extraction with each
        device's fingers merged back into the schematic's instances. The power
        bench runs the logic's cells alone for one frame, beside the converter.
-       CI still runs over its 30-minute aim, because the ten dc runs fill two
-       rounds of the cores, and the item stands in ``signoff/pending``.
+       CI still runs over its 30-minute aim (68 minutes once the model bench
+       and its fault were added), because thirteen whole-converter runs fill
+       two rounds of the cores and the model fault a third, and the item
+       stands in ``signoff/pending``.
      - The CI wall time and each bench's CPU time in the README.
    * - DR13
      - At the typical corner +0.35 V read 190 against 191.2 on the fitted line

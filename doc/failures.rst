@@ -280,3 +280,10 @@ Looser charge, truncation and voltage tolerances
    up to 2 LSB in the first fast-hot sample. A voltage tolerance of 1e-5 or
    1e-4 saved no time at all. The converter decks keep ngspice's default
    tolerances at a relative tolerance of 1e-3.
+
+Model runs and the model fault on top
+   The model bench makes its own whole-converter dc run at each corner, and
+   its planted fault reruns it at every corner after the spec check, so CI
+   took 68.3 minutes on a clean clone (41 minutes for the spec check and
+   26 for the faults). The dc bench's truncation and charge tolerances cannot
+   be loosened (above), so the item stays in ``signoff/pending``.

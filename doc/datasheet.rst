@@ -1,0 +1,346 @@
+fagus-swap datasheet
+====================
+
+fagus-swap is a 10-bit, 2 MS/s successive-approximation ADC with its own input
+buffer, made for the I and Q baseband of a narrowband IoT receiver on IHP
+SG13G2. The buffer and the converter share one supply of 1.14 to 1.32 V over
+0 to 85 C, and the input is 1.6 Vpp differential around 0.6 V common mode.
+
+The buffer is a pair of deliberately unlike source followers. A StrongARM swap
+comparator decides which input is higher, and CMOS switches route that input
+to an NMOS follower and the lower one to a PMOS follower, so each follower
+covers only half the range and one 1.2 V rail is enough. The swap decision is
+the sign bit, and the SAR resolves the magnitude in nine bits and a half-LSB
+step. The pair's level shift of about 0.8 V is cancelled in the CDAC by a
+replica pair, and the residual offset is measured in offset frames with the
+follower gates tied together and subtracted before the sign is applied.
+
+.. code-block:: text
+
+    VINP, VINN ─┬─► fs_swap ── GN, GP ──► fs_followers ── FN, FP ──► fs_cdac ── TOPP, TOPN ──► fs_strongarm (main) ── CMP
+                │     ▲ SWP     ▲ CMS        ▲ CMS      └─ RP, RN ──►   ▲                                            │
+                ├─► fs_strongarm (swap)      fs_iref ── IBN, IBP, VCM (out), VCMT                                    ▼
+                └─► fs_cmsense ── CMS  ▲ CKS   CLK 64 MHz, RST_N, CAL ──► fs_sar ── TRK SMP SHORT DAC[9:0] CKC ──► DOUT[9:0], DVALID
+
+The IP is two views. ``fs_adc`` is the analog part (SPICE, with fs_swap and
+fs_followers drawn), and ``fs_sar`` is the conversion control
+(SystemVerilog, synthesised onto the kit's standard cells with its clock
+gates).
+
+Main figures
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Resolution
+     - 10 bits, two's complement
+   * - Sample rate
+     - 2 MS/s from a 64 MHz clock (32 cycles a conversion)
+   * - Supply
+     - 1.14 to 1.32 V, one rail for buffer, converter and logic
+   * - Reference
+     - 1.2 V (VREF), about 16 uA
+   * - Full scale
+     - 1.6 Vpp differential, about 1.85 mV a code
+   * - Input common mode
+     - 0.6 V, within about 20 mV (see below)
+   * - Temperature
+     - 0 to 85 C
+   * - Power at 2 MS/s, typical
+     - about 305 uW with the logic (table below)
+
+Ports
+-----
+
+.. list-table:: fs_adc (analog)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VINP, VINN
+     - in
+     - differential input, driven through about 5 kOhm or less a side
+   * - VCM
+     - out
+     - common-mode target for the driver's common-mode loop (divider tap, high impedance)
+   * - VREF
+     - in
+     - 1.2 V reference for the CDAC and its drivers
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.32 V
+   * - TRK, SMP, CKS, CKC, SHORT, DAC[9:0]
+     - in
+     - from fs_sar
+   * - SWP, CMP
+     - out
+     - swap and main comparator decisions, to fs_sar
+
+.. list-table:: fs_sar (digital)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 64 MHz conversion clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - cal
+     - in
+     - repeats the offset frames, taken if high by cycle 30 of a frame
+   * - swp, cmp
+     - in
+     - from fs_adc
+   * - trk, smp, cks, ckc, short, dac[9:0]
+     - out
+     - to fs_adc
+   * - dout[9:0]
+     - out
+     - conversion result, two's complement, saturated at +511 and -512
+   * - dvalid
+     - out
+     - high for one clock cycle when dout is new
+
+Timing
+------
+
+One conversion is a frame of 32 cycles of 15.625 ns. The input is sampled when
+SMP falls, at the rising edge that starts cycle 8 (125 ns into the frame).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Action
+   * - 0 to 7
+     - track: the followers drive the CDAC, and the swap comparator is strobed on every rising edge
+   * - 8
+     - SMP falls (sampling instant), TRK falls half a cycle later
+   * - 10 to 27
+     - nine magnitude bits, one main comparator strobe every two cycles
+   * - 28, 29
+     - half-LSB step for the offset fraction
+   * - 30, 31
+     - offset subtraction, sign and rounding; dout and dvalid change at the rising edge that ends cycle 30
+
+dout holds its value for a whole frame, so it can be taken at any rising
+edge of clk while dvalid is high or in the 31 cycles after it. The latency
+from the sampling instant to dvalid is 23 cycles (359 ns).
+
+Reset and calibration
+---------------------
+
+Hold rst_n low until VDD and VREF are valid. After reset the converter
+discards eight frames while its bias settles, then averages eight offset
+frames, so the first dvalid comes about 8.5 us after rst_n rises. During the
+offset frames SHORT ties both follower gates to the input's own common mode
+and the swap comparator is not strobed. cal, seen high by cycle 30 of a frame,
+repeats the eight offset frames from the next frame on, without the discarded
+ones. A CAL that comes during the discarded frames, or during an offset frame
+other than the last, is taken by the run already under way and does not
+restart it. dout keeps its last value and dvalid stays low during offset
+frames.
+Calibrate after a large change of supply or temperature. A fresh estimate
+takes eight frames (4 us).
+
+A supply dip does not need a reset for the analog part: the reference
+restarts by itself within 2 us after dips to 0 V for 2 us and to 0.6 V for
+1 us (supply_dip row). The logic does need rst_n if its supply dips.
+
+Input common mode
+-----------------
+
+The followers see their gate common mode from the input itself (fs_cmsense),
+so the offset frames and the normal frames match as long as the input common
+mode stays where the followers have room. The driver should servo its output
+common mode to VCM. At the typical corner an input common mode of 0.58 V and
+0.62 V converts the small and medium inputs to the same codes as 0.60 V. The
+PMOS follower's headroom at slow, 1.14 V and 0 C leaves about 20 mV above
+0.6 V, so the usable range is 0.58 to 0.62 V at the worst corner.
+
+Results
+-------
+
+Every figure below comes from one clean-clone run of ``.ci/run`` on commit
+f59da3b (2026-12-23, ``SIGNOFF PASS`` for all three configurations). The
+follower pair and the swap switches come from their extraction in every
+converter bench, and the other blocks from their schematics with estimated
+wire loads. Model figures come from the model bench, whose block parameters
+are simulated at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Code error, eight DC inputs and the late sign change, nominal
+     - 2 LSB
+     - 0.80
+     -
+     -
+     - transistors, dc bench
+   * - The same, worst of three mismatch samples
+     - 4 LSB
+     - 0.85
+     - 1.59
+     - 0.64
+     - transistors, dc bench
+   * - Codes at +/-0.80 V against the fitted gain, worst of three samples
+     - 4 LSB
+     - 1.74
+     - 0.74
+     - 0.45
+     - transistors, dc bench
+   * - Residual pair offset, sigma of 30 samples
+     - 5 mV (stretch 2.5)
+     - 1.83 mV
+     -
+     -
+     - transistors, offset bench
+   * - Follower settling in the 125 ns track window
+     - 0.5 LSB
+     - 0.033
+     - 0.247
+     - 0.016
+     - transistors, settle bench
+   * - Follower VGS + VDSAT at zero input
+     - 0.54 V
+     -
+     - 0.517 V
+     -
+     - transistors, headroom bench
+   * - Reference start-up and restart after supply dips
+     - 2 us
+     - 0.81
+     - 0.99
+     - 0.64
+     - transistors, startup and dip benches (worst of both)
+   * - SNDR, -1 dBFS at 999.5 kHz
+     - 50 dB (stretch 54)
+     - 56.6 dB
+     - 55.8 dB
+     - 57.1 dB
+     - model
+   * - SFDR, same tone
+     - 56 dB
+     - 62.0 dB
+     - 60.6 dB
+     - 68.8 dB
+     - model
+   * - Model against transistors, eight DC inputs
+     - 1 LSB
+     - 0
+     - 1
+     - 1
+     - model and dc run of the same bench
+   * - INL, DNL (static sweep, best-fit line)
+     -
+     - 0.89, 0.25 LSB
+     - 0.45, 0.56 LSB
+     - 0.27, 0.45 LSB
+     - model
+   * - Gain error against 1.85 mV a code
+     - reported
+     - -0.73%
+     - -0.21%
+     - -1.68%
+     - model
+   * - Main comparator input noise (.noise estimate)
+     -
+     - 104 uV
+     - 87 uV
+     - 134 uV
+     - transistors, model bench
+   * - Total power, 2 MS/s, near-Nyquist tone
+     - 400 uW
+     - 305.4 uW
+     -
+     -
+     - transistors, power bench
+
+The model's block parameters are nominal, so its SNDR is that of a die
+without mismatch. The comparator noise is a ``.noise`` estimate over the input
+pair's integration window, because ngspice has no periodic noise analysis.
+The logic meets its own rows in the same run: no testbench failure, no output
+unknown after reset, and on the routed block 4.57 ns of setup slack and
+0.10 ns of hold slack at the worst of the slow and fast corners with a 5%
+derate, with no routing violation.
+
+Power
+-----
+
+Power at the typical corner comes from the power bench of the same run. The
+converter runs over seven normal frames with a near-Nyquist -1 dBFS tone, and
+the clock-gated logic's standard cells run one normal frame on their own
+supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (uW)
+   * - Main followers
+     - 142.4
+   * - Replica followers
+     - 63.0
+   * - Reference, mirrors and dividers
+     - 21.4
+   * - Comparators
+     - 20.4
+   * - CDAC and its drivers
+     - 7.1
+   * - Not assigned to a branch
+     - -2.6
+   * - Logic, clock-gated standard cells
+     - 53.7
+   * - Total
+     - 305.4
+
+Plots
+-----
+
+The plots are made by ``scripts/plots.py`` (``make plots``) from the model
+bench's typical run of the same CI run. The layout pictures are made by the
+layout scripts.
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the model at tt, 4096 samples, no window.
+
+.. figure:: model_linearity.png
+
+   DNL and INL of the model at tt.
+
+.. figure:: follower_transfer.png
+
+   Follower outputs and the sampled magnitude against the input, routing held,
+   from the model bench's front deck at tt.
+
+.. figure:: fs_swap_layout.png
+
+   fs_swap as drawn.
+
+.. figure:: fs_followers_layout.png
+
+   fs_followers as drawn.
+
+Known limits
+------------
+
+The swap comparator's last strobe kicks the inputs 15.6 ns before sampling,
+and through a 5 kOhm source the kick has not died out at the sampling edge,
+so inputs above about 0.5 V sample up to 2.8 mV high at tt. This sets the
+SFDR (62.0 dB, against 78.6 dB without it in the model). The main comparator's
+offset moves with its common mode by up to 0.39 mV (worst of 30 samples at
+slow and cold), more than the quarter LSB the design review allows.

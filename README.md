@@ -36,19 +36,20 @@ schematics with estimated wire loads in `cells/fs_adc.spice`.
 ## Results
 
 Every figure below comes from one run of the README's test command on a clean
-clone of commit 78a2edb (`.ci/run` on 2026-12-23, ending `SIGNOFF OPEN` on the open
-items only), so from CI's own `signoff run`. Later commits change documents only.
-The follower pair and the swap switches come from their extraction in every
-row, and the other blocks from their schematics with estimated wire loads.
+clone of commit f59da3b (`.ci/run` on 2026-12-23, `SIGNOFF PASS` for all three
+configurations), so from CI's own `signoff run`. Later commits change
+documents and plots only. The follower pair and the swap switches come from
+their extraction in every row, and the other blocks from their schematics with
+estimated wire loads. Model rows come from the model bench at the same corner.
 The report of that run is `build/signoff/fagus_swap/report.json`, and only its
-last line decides what is signed off.
+last line decides what is signed off. The datasheet is `doc/datasheet.rst`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst, margin | Bench |
 |---|---|---|---|---|---|---|
 | Code error, eight DC inputs and the late sign change, nominal | 2 LSB | 0.80 | | | 0.80, 1.20 LSB | dc |
 | The same, three mismatch samples at each corner | 4 LSB | 0.85 | 1.59 | 0.64 | 1.59, 2.41 LSB | dc |
 | Codes at +/-0.80 V against the fitted gain (own row), three samples | 4 LSB | 1.74 | 0.74 | 0.45 | 1.74, 2.26 LSB | dc |
-| Residual pair offset, sigma of 30 samples | 5 mV (stretch 2.5 mV) | 1.79 mV | | | 1.79, 3.21 mV (stretch 0.71 mV) | offset |
+| Residual pair offset, sigma of 30 samples | 5 mV (stretch 2.5 mV) | 1.83 mV | | | 1.83, 3.17 mV (stretch 0.67 mV) | offset |
 | Follower settling, full-scale steps and the late swap flip | 0.5 LSB | 0.033 | 0.247 | 0.016 | 0.247, 0.253 LSB | settle |
 | Follower VGS + VDSAT at zero input | 0.54 V | | 0.517 | | 0.517, 0.023 V | headroom |
 | Reference start-up to 1%, fast and slow ramps | 2 us | 0.81 | 0.99 | 0.62 | 0.99, 1.01 us | startup |
@@ -56,8 +57,23 @@ last line decides what is signed off.
 | Total power, 2 MS/s, normal frames | 400 uW | 305.4 | | | 305.4, 94.6 uW | power |
 | Follower time constant into CM (fs_followers, drawn block alone) | 2.2 ns | 1.55 | 1.52 | 1.64 | 1.64, 0.56 ns | follower_tau |
 | Swap switch on-resistance at 0.6 V (fs_swap, drawn block alone) | 3 kOhm | 0.34 | 1.81 | 0.11 | 1.81, 1.19 kOhm | fs_swap_ron |
-| SNDR, SFDR, model agreement | 50 dB, 56 dB, 1 LSB | open | | | | the model is not built yet |
-| Logic testbench, reset test, flow slack and routing | | open | | | | not built yet |
+| SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54 dB) | 56.63 | 55.81 | 57.09 | 55.81, 5.81 dB (stretch 1.81 dB) | model |
+| SFDR, same tone (model) | 56 dB | 62.01 | 60.64 | 68.80 | 60.64, 4.64 dB | model |
+| Model against the transistor dc run, eight DC inputs | 1 LSB | 0 | 1 | 1 | 1, 0 LSB | model |
+| Logic testbench failures | 0 | 0 | | | 0 | logic |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | | 0 | logic |
+| Setup slack, worst of slow and fast, 5% derate | 0 ns | 4.57 | | | 4.57 ns | flow |
+| Hold slack, worst of slow and fast, 5% derate | 0 ns | 0.10 | | | 0.10 ns | flow |
+| Routing violations | 0 | 0 | | | 0 | flow |
+
+The four planted faults are caught in the same run: a shorted reference
+resistor (headroom), a shortened gate stub in the fs_followers layout (LVS),
+DOUT written as SWAP then nine bits (logic testbench, 37 failures) and 16 unit
+capacitors missing from the MSB (model SFDR). Note that the three dc runs at
+ff_hot found their operating point only through ngspice's transient fallback
+after gmin and source stepping failed, which signoff notes. Their codes are
+within the rows and follow eight offset frames, but the fallback was not
+removed.
 
 The two drawn blocks' own rows run on their Magic extraction in their own
 configurations, which also pass DRC and LVS.
@@ -95,6 +111,49 @@ The block currents are the supply-side branch currents of each block, so the
 small rest that no branch measures (drivers and displacement currents) is
 listed as it comes out.
 
+### Model, logic and flow
+
+The converter model (`model/`) follows the signal path of the architecture:
+the follower pair's measured transfer, the input network's tracking delay,
+the swap decision at the last strobe with its offset, the settling residue,
+the CDAC thresholds, the main comparator's offset and noise, kT/C, and the
+offset estimate, subtraction, complement and rounding exactly as `fs_sar` does
+them. The model bench runs four short block decks at its corner (follower
+transfer, settling and the swap kick, both comparators with a `.noise`
+estimate of the main comparator's noise, and the CDAC thresholds with their
+real switches), reads the CDAC capacitors from the netlist, and makes one
+whole-converter dc run beside them. It then converts a 4096-sample coherent
+tone at -1 dBFS in bin 2047 (999.5 kHz, noise seed 1) and the eight DC inputs.
+The block parameters are nominal, so the model's SNDR is that of a die without
+mismatch. The code-dependent part of the main comparator's trip point with
+floating top plates (up to 0.6 mV, doc/failures.rst) is not in it.
+
+| Model figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| INL, DNL (LSB, static sweep) | 0.89, 0.25 | 0.45, 0.56 | 0.27, 0.45 |
+| Gain error against 1.85 mV a code (reported, not judged) | -0.73% | -0.21% | -1.68% |
+| Main comparator noise, `.noise` estimate (uV) | 104 | 87 | 134 |
+| Largest model-transistor difference | 0 | 1 (+/-4 mV and -0.35 V) | 1 (+/-0.70 V) |
+
+At ss_cold and ff_hot the agreement sits at the row's limit with no margin.
+
+The step near magnitude 256 at the typical corner (design review, DR13) is the
+swap comparator's kick at its last strobe, which the 5 kOhm inputs have not
+recovered from at the sampling edge. The model carries the measured excess,
+and without it SFDR at tt would be 78.6 dB against 62.0 dB. The circuit is
+unchanged.
+
+The logic testbench (`benches/fs_sar_tb.sv`) answers every main comparator
+strobe from a converter model in SystemVerilog reals and checks DOUT, DVALID
+and the DAC word at every strobe, frame by frame, over both signs, r = -1 and
+r = -60 at SWAP 0 and 1, every quarter-LSB offset fraction, saturation, CAL and
+reset in the middle of a frame, and the discarded and offset frames. The reset
+test (`benches/fs_sar_reset_tb.sv`) counts outputs that are unknown after
+reset with unknown and random inputs. `flow/run_flow.py` takes the clock-gated
+RTL through the kit's stock OpenROAD flow at 64 MHz (35% utilisation, repaired
+at the slow and fast Liberty corners), and times the routed result with
+OpenSTA, one corner loaded at a time, with a 5% derate.
+
 ### Common mode, modes and crossings
 
 These runs are outside CI and were made with the benches of this version at
@@ -119,24 +178,28 @@ moves with its common mode by more than the review allows in 8 of 30 samples
 
 ### CPU time
 
-Each bench's CPU time for one run, as the clean-clone CI run measured it with
-all eight cores busy (the run's wall time on its own core, from its folder's
-file times), and for the dc bench also on an otherwise idle machine:
+Each bench's CPU time for one run, as the clean-clone CI run of f59da3b measured
+it with all eight cores busy (the run's wall time on its own core, from its
+folder's file times), and for the dc bench also on an otherwise idle machine:
 
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
-| dc | 10 | 15.4 to 17.1 min (11.7 min idle, tt) |
-| power (two decks side by side) | 1 | 8.0 min (7.8 and 7.4 min of CPU per deck) |
-| settle | 3 | 7.2 to 7.6 min |
-| offset | 30 | 0.3 to 2.1 min |
-| startup, dip, headroom | 7 | under 10 s |
-| fs_followers and fs_swap configurations, whole | 2 | 1.2 and 0.5 min |
+| dc | 10 | 17.2 to 18.9 min (11.7 min idle, tt) |
+| model (dc deck beside four block decks) | 3 | 17.3 to 18.1 min (dc deck 16.1 to 16.8 min, block decks 2.8 to 3.1 min) |
+| settle | 3 | 10.2 to 11.2 min |
+| power (two decks side by side) | 1 | 8.6 min (8.4 and 8.3 min of CPU per deck) |
+| flow | 1 | 5.5 min |
+| offset | 30 | 0.8 to 1.2 min |
+| startup, dip, headroom, logic | 8 | under 10 s |
+| fs_followers and fs_swap configurations, whole | 2 | about 1.5 min together |
 
-The whole `.ci/run` took 36.7 minutes on 8 cores (about 9 minutes of it shared
-with three other settle runs), over its 30-minute aim, because
-the ten dc runs fill two rounds of the cores (the item stands in
-`signoff/pending`). `make modes` takes about 15 minutes of one core for each of
-its four converter runs, `make comparator` about 50 minutes (30 samples), and
+The whole `.ci/run` took 68.3 minutes on 8 cores (360 minutes of CPU), over its
+30-minute aim (`signoff/pending`). signoff's spec check took 41 minutes, because
+the ten dc runs and the three model runs, each a whole-converter run of about
+17 minutes with the cores busy, fill two rounds of the cores, and the faults
+took 26 minutes more, because the planted CDAC fault reruns the model bench at
+every corner. `make modes` takes about 15 minutes of one core for each of its
+four converter runs, `make comparator` about 50 minutes (30 samples), and
 `make crossings` about 15 minutes.
 
 ## Use
@@ -162,10 +225,13 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make dc      # converts the eight DC inputs at the typical corner and prints the codes
+make flow    # the conversion control through the stock OpenROAD flow
 make test    # measurement tests, signoff run on each configuration, the open items
 ```
 
-`.ci/run` installs what CI needs and calls `make test`. Three more targets
+`.ci/run` installs what CI needs and calls `make test`. `make plots` redraws
+the datasheet's plots from the model bench's typical run that `make test`
+leaves (it needs matplotlib, which CI does not install). Three more targets
 make the records that CI does not: `make comparator` (the comparators at slow
 and cold, nominal and with 30 samples), `make crossings` (each block's
 shortest bench at the crossings) and `make modes` (the converter at input
@@ -179,8 +245,10 @@ during the supply ramp with overload frames).
 | `rtl/fs_sar.sv` | conversion control, clock-gated |
 | `benches/` | ngspice decks, one for each bench in the configurations |
 | `measure/` | figures computed from what the decks write (code error, settling error, offset referral, power) |
+| `model/` | converter model of one corner, run by the model bench |
+| `flow/` | stock OpenROAD flow configuration and its script |
 | `budget/budget.py` | noise and distortion budget against the SNDR row |
-| `scripts/` | synthesis onto the kit's standard cells, and the extracted netlists with each device's fingers merged back |
+| `scripts/` | synthesis onto the kit's standard cells, the extracted netlists with each device's fingers merged back, and the datasheet's plots |
 | `signoff/` | configurations (the converter, and each drawn block), the copy of the locked limits, the open items |
 | `sweeps/` | the crossing corners for `make crossings` |
-| `doc/` | design review, design failures, comparator figures, crossings, layout pictures |
+| `doc/` | datasheet, design review, design failures, comparator figures, crossings, plots and layout pictures |
