@@ -18,17 +18,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import converter, measures  # noqa: E402
 from model.__main__ import FULL_SCALE_V, SAMPLES, TONE_BIN, TONE_DBFS, TONE_PHASE  # noqa: E402
-from model.blocks import SAMPLE_RATE_HZ, parameters_from_runs  # noqa: E402
+from model.blocks import SAMPLE_RATE_HZ, parameters_from_runs, read_table  # noqa: E402
 
 SEED = 1
 TYPICAL_TEMP_C = 27.0
-
-
-def read_columns(path):
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    names = lines[0]
-    values = np.array([[float(word) for word in line] for line in lines[1:]])
-    return {name: values[:, index] for index, name in enumerate(names)}
 
 
 def spectrum_plot(folder, output):
@@ -53,7 +46,7 @@ def spectrum_plot(folder, output):
 
 
 def linearity_plot(folder, output):
-    table = read_columns(folder / "model_linearity.txt")
+    table = read_table(folder / "model_linearity.txt")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     top.plot(table["code"], table["dnl_lsb"], linewidth=0.6)
     top.set_ylabel("DNL (LSB)")
@@ -69,7 +62,7 @@ def linearity_plot(folder, output):
 
 
 def follower_plot(folder, output):
-    table = read_columns(folder / "model_front.txt")
+    table = read_table(folder / "model_front.txt")
     figure, axes = plt.subplots(figsize=(6.4, 3.4))
     axes.plot(table["v(vd)"], table["v(fn)"], label="FN")
     axes.plot(table["v(vd)"], table["v(fp)"], label="FP")
