@@ -5,7 +5,7 @@ fagus-swap power: whole converter over normal frames, near-Nyquist tone, logic t
 .include $ROOT/cells/fs_adc.spice
 
 * The default reltol=1e-3 takes about two thirds of the CPU time of 1e-4.
-.options reltol=1e-3
+.options reltol=1e-3 klu
 
 * supplies, reference through its source impedance
 vsupply vdd 0 {vdd}

@@ -120,6 +120,8 @@ cw_vcmtb vcmtb vss 30f
 .nodeset v(vcma)=0.6 v(vcmb)=0.6 v(vcmta)=0.7 v(vcmtb)=0.7 v(cmsa)=0.6 v(cmsb)=0.6
 
 .csparam vref_value={vref}
+
+.options klu
 .tran 0.2n 3728.75n 0 1n
 .save v(toppa) v(topna) v(toppb) v(topnb)
 
