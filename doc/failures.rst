@@ -287,3 +287,50 @@ Model runs and the model fault on top
    took 68.3 minutes on a clean clone (41 minutes for the spec check and
    26 for the faults). The dc bench's truncation and charge tolerances cannot
    be loosened (above), so the item stays in ``signoff/pending``.
+
+Where a converter run spends its time points
+   A 1 us run at the typical corner (the dc deck cut short) takes about 80
+   accepted time points a clock cycle. A cycle without a strobe takes 30,
+   because each analog edge, the clock's two among them, is a breakpoint after
+   which ngspice restarts the step at a tenth of the 100 ps ramp. A cycle with
+   a main comparator strobe takes about 135. Four more attempts at fewer time
+   points were run on copies of the dc deck and none was kept.
+
+   - The truncation tolerance at 3 (about 1.25 times faster over the whole dc
+     deck) moved five codes at the typical corner by 1 LSB (code error 0.80 to
+     0.90 LSB, full scale 0.74 to 1.51 LSB) and one at fast and hot.
+   - The clock generated as digital events, by a Verilog delay loop around
+     fs_sar in d_cosim or by XSPICE's digital oscillator, took 19% to 23% fewer
+     time points. But ngspice then steps back over clock edges that Icarus has
+     already taken (Icarus reports a time reversal after rejected steps), so
+     the logic could act on a comparator output that ngspice later withdrew.
+     The oscillator alone also left the clock unknown until its first edge, so
+     the clock gates never opened in the first frame.
+   - Clock ramps of 1 ns and 2 ns saved 2% to 5% of the time points and moved
+     the logic's edges by up to 0.7 ns, because the bridge reads the clock only
+     at time points.
+   - A Gear order above 2 left the time points unchanged.
+
+Settling and power benches on KLU
+   The settle and power benches ran on ngspice's default sparse solver. On KLU
+   at the same tolerance the settle bench gives 0.2476 LSB at slow and cold
+   (0.2470 before) in 4.9 minutes of CPU on a partly loaded machine, where the
+   last CI run took 10 to 11 minutes a corner. The power bench's converter
+   deck gives the same 305.4 uW and the same breakdown in 4.8 minutes of CPU.
+   Looser tolerance was also tried on the settle bench. At 1e-3 it took 3.1
+   minutes but lowered the slow-cold figure to 0.213 LSB, so the bench keeps
+   1e-4.
+
+Model fault without the whole-converter run
+   The planted CDAC fault was simulated on the sfdr row, so it reran the model
+   bench, whole-converter run included, at all three corners after the spec
+   check, and the faults took 26 minutes. Simulated on a copy of the sfdr row
+   at the typical corner alone, it still took 7.3 minutes (clean-clone CI run of
+   caf6c5d, 30.6 minutes in all), because the whole-converter run is most of
+   the model bench. That run serves only the model's agreement with the
+   transistors, and a slip in a block moves both sides of it alike. The
+   fault is now simulated on ``sfdr_typ``, which takes the SFDR of the same
+   model from its block decks alone (bench ``model_blocks``, about 70 s at the
+   typical corner), where the fault reads 41.6 dB against 56 dB. The model
+   bench's own dc deck also stops at 8 us, after the eight DC inputs that the
+   model is compared on, with the same figures as the full deck.

@@ -1,4 +1,7 @@
-"""Converter model of one corner: block parameters, a near-Nyquist tone, the DC inputs and linearity."""
+"""Converter model of one corner: block parameters, a near-Nyquist tone, the DC inputs and linearity.
+
+With the argument "blocks" it reads no whole-converter run and gives no agreement figure.
+"""
 
 import os
 import sys
@@ -81,7 +84,11 @@ def block_parameters(parameters):
         show(f"threshold_fit_lsb_{word / 2:.1f}".replace(".", "p"), error, f"at {magnitude:.3f} V")
 
 
-def main():
+def main(arguments):
+    if arguments not in ([], ["blocks"]):
+        print("usage: python3 -m model [blocks]", file=sys.stderr)
+        return 2
+    with_transistors = not arguments
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         seed = int(environment("SIGNOFF_SEED") or 1)
@@ -94,9 +101,10 @@ def main():
         sndr, sfdr = measures.sndr_sfdr(codes, TONE_BIN)
 
         model_codes = dict(zip(DC_INPUTS, (int(code) for code in converter.convert_dc(parameters, DC_INPUTS))))
-        transistors = transistor_codes(folder)
-        for volts in DC_INPUTS:
-            print(f"input {volts:+.3f} V: model {model_codes[volts]:+d}, transistors {transistors[volts]:+d}")
+        if with_transistors:
+            transistors = transistor_codes(folder)
+            for volts in DC_INPUTS:
+                print(f"input {volts:+.3f} V: model {model_codes[volts]:+d}, transistors {transistors[volts]:+d}")
 
         sweep = np.arange(-0.82, 0.82, SWEEP_STEP_V)
         steps, levels, dnl, inl = measures.linearity(sweep, converter.convert_dc(parameters, sweep))
@@ -108,7 +116,8 @@ def main():
         print("figures")
         show("sndr_db", sndr, f"{SAMPLES} samples, bin {TONE_BIN}, {TONE_DBFS:g} dBFS, seed {seed}")
         show("sfdr_db", sfdr)
-        show("agreement_lsb", measures.agreement(model_codes, transistors), "eight DC inputs, noiseless model")
+        if with_transistors:
+            show("agreement_lsb", measures.agreement(model_codes, transistors), "eight DC inputs, noiseless model")
         show("gain_error_pct", measures.gain_error_pct(list(model_codes.items())), "reported, not judged")
         show("inl_lsb", float(np.max(np.abs(inl))), "best-fit line, static sweep")
         show("dnl_lsb", float(np.max(np.abs(dnl))))
@@ -119,4 +128,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

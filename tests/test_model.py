@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import converter, measures
+from model.__main__ import main as model_main
 from model.blocks import (Cdac, CdacRun, Comparators, ModelError, Parameters, crossings, echoed, front_from_run,
                           read_table)
 
@@ -185,3 +186,17 @@ def test_crossings_on_both_sides_of_a_short_msb():
     # meets a threshold on each side of the carry
     readings = [(508, 1.4e-3), (510, 2.2e-3), (511, 2.6e-3), (512, -8.0e-3), (513, -7.6e-3), (516, -6.4e-3)]
     assert crossings(readings) == pytest.approx([504.5, 532])
+
+
+# command line
+
+def test_unknown_mode_is_refused():
+    assert model_main(["transistors"]) == 2
+    assert model_main(["blocks", "blocks"]) == 2
+
+
+@pytest.mark.parametrize("arguments", [[], ["blocks"]])
+def test_either_mode_fails_without_its_runs(arguments, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_CAP", "SIGNOFF_TEMP", "SIGNOFF_SEED"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_main(arguments) == 1
