@@ -169,7 +169,7 @@ Results
 -------
 
 Every figure below comes from one clean-clone run of ``.ci/run`` on commit
-f59da3b (2026-12-23, ``SIGNOFF PASS`` for all three configurations). The
+2062ab5 (2026-12-23, ``SIGNOFF PASS`` for all three configurations). The
 follower pair and the swap switches come from their extraction in every
 converter bench, and the other blocks from their schematics with estimated
 wire loads. Model figures come from the model bench, whose block parameters
@@ -211,8 +211,8 @@ are simulated at the same corner.
    * - Follower settling in the 125 ns track window
      - 0.5 LSB
      - 0.033
-     - 0.247
-     - 0.016
+     - 0.248
+     - 0.018
      - transistors, settle bench
    * - Follower VGS + VDSAT at zero input
      - 0.54 V

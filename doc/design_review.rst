@@ -163,11 +163,14 @@ switches open. The second review read the converter with both in place.
        KLU, and the offset bench cuts each frame's conversion short. The follower
        pair and swap switches are simulated from their extraction with each
        device's fingers merged back into the schematic's instances. The power
-       bench runs the logic's cells alone for one frame, beside the converter.
-       CI still runs over its 30-minute aim (68 minutes once the model bench
-       and its fault were added), because thirteen whole-converter runs fill
-       two rounds of the cores and the model fault a third, and the item
-       stands in ``signoff/pending``.
+       bench runs the logic's cells alone for one frame, beside the converter,
+       and the settle and power benches run on KLU. The model bench's dc deck
+       stops after the eight DC inputs, and the planted CDAC fault is simulated
+       on the model from its block decks alone (``model_blocks``), so it needs
+       no whole-converter run. The clean-clone CI run of 2062ab5 took 22.8
+       minutes on 8 cores, with every dc run under 10 minutes. The same dc deck
+       took 17 to 19 minutes a run in the CI run of f59da3b, so the wall time
+       depends on the machine's speed and load.
      - The CI wall time and each bench's CPU time in the README.
    * - DR13
      - At the typical corner +0.35 V read 190 against 191.2 on the fitted line

@@ -334,3 +334,9 @@ Model fault without the whole-converter run
    typical corner), where the fault reads 41.6 dB against 56 dB. The model
    bench's own dc deck also stops at 8 us, after the eight DC inputs that the
    model is compared on, with the same figures as the full deck.
+
+   With these changes the clean-clone CI run of 2062ab5 took 22.8 minutes on
+   8 cores (21.1 for the spec check, 1.1 for the faults). Its dc runs took 8
+   to 10 minutes each, where the same deck took 17 to 19 minutes in the run of
+   f59da3b, so part of the gain comes from the machine, on which the same
+   runs went about twice as fast.

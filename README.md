@@ -36,9 +36,9 @@ schematics with estimated wire loads in `cells/fs_adc.spice`.
 ## Results
 
 Every figure below comes from one run of the README's test command on a clean
-clone of commit f59da3b (`.ci/run` on 2026-12-23, `SIGNOFF PASS` for all three
+clone of commit 2062ab5 (`.ci/run` on 2026-12-23, `SIGNOFF PASS` for all three
 configurations), so from CI's own `signoff run`. Later commits change
-documents and plots only. The follower pair and the swap switches come from
+documents only. The follower pair and the swap switches come from
 their extraction in every row, and the other blocks from their schematics with
 estimated wire loads. Model rows come from the model bench at the same corner.
 The report of that run is `build/signoff/fagus_swap/report.json`, and only its
@@ -50,7 +50,7 @@ last line decides what is signed off. The datasheet is `doc/datasheet.rst`.
 | The same, three mismatch samples at each corner | 4 LSB | 0.85 | 1.59 | 0.64 | 1.59, 2.41 LSB | dc |
 | Codes at +/-0.80 V against the fitted gain (own row), three samples | 4 LSB | 1.74 | 0.74 | 0.45 | 1.74, 2.26 LSB | dc |
 | Residual pair offset, sigma of 30 samples | 5 mV (stretch 2.5 mV) | 1.83 mV | | | 1.83, 3.17 mV (stretch 0.67 mV) | offset |
-| Follower settling, full-scale steps and the late swap flip | 0.5 LSB | 0.033 | 0.247 | 0.016 | 0.247, 0.253 LSB | settle |
+| Follower settling, full-scale steps and the late swap flip | 0.5 LSB | 0.033 | 0.248 | 0.018 | 0.248, 0.252 LSB | settle |
 | Follower VGS + VDSAT at zero input | 0.54 V | | 0.517 | | 0.517, 0.023 V | headroom |
 | Reference start-up to 1%, fast and slow ramps | 2 us | 0.81 | 0.99 | 0.62 | 0.99, 1.01 us | startup |
 | Reference restart after supply dips (own row) | 2 us | 0.81 | 0.96 | 0.64 | 0.96, 1.04 us | dip |
@@ -59,6 +59,7 @@ last line decides what is signed off. The datasheet is `doc/datasheet.rst`.
 | Swap switch on-resistance at 0.6 V (fs_swap, drawn block alone) | 3 kOhm | 0.34 | 1.81 | 0.11 | 1.81, 1.19 kOhm | fs_swap_ron |
 | SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54 dB) | 56.63 | 55.81 | 57.09 | 55.81, 5.81 dB (stretch 1.81 dB) | model |
 | SFDR, same tone (model) | 56 dB | 62.01 | 60.64 | 68.80 | 60.64, 4.64 dB | model |
+| SFDR of the model from its block decks alone (own row, where the CDAC fault is simulated) | 56 dB | 62.01 | | | 62.01, 6.01 dB | model_blocks |
 | Model against the transistor dc run, eight DC inputs | 1 LSB | 0 | 1 | 1 | 1, 0 LSB | model |
 | Logic testbench failures | 0 | 0 | | | 0 | logic |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | 0 | logic |
@@ -69,7 +70,8 @@ last line decides what is signed off. The datasheet is `doc/datasheet.rst`.
 The four planted faults are caught in the same run: a shorted reference
 resistor (headroom), a shortened gate stub in the fs_followers layout (LVS),
 DOUT written as SWAP then nine bits (logic testbench, 37 failures) and 16 unit
-capacitors missing from the MSB (model SFDR). Note that the three dc runs at
+capacitors missing from the MSB (model SFDR at tt, 41.6 dB, from the
+model's block decks alone). Note that the three dc runs at
 ff_hot found their operating point only through ngspice's transient fallback
 after gmin and source stepping failed, which signoff notes. Their codes are
 within the rows and follow eight offset frames, but the fallback was not
@@ -79,8 +81,8 @@ The two drawn blocks' own rows run on their Magic extraction in their own
 configurations, which also pass DRC and LVS.
 
 Extracted beside schematic, for the two rows that the specification sets on
-the extracted core: settling is 0.033 / 0.247 / 0.016 LSB on the extracted core
-and 0.041 / 0.032 / 0.040 LSB on the schematic (settle bench, nominal, tt /
+the extracted core: settling is 0.033 / 0.248 / 0.018 LSB on the extracted core
+(CI run of 2062ab5) and 0.041 / 0.032 / 0.040 LSB on the schematic (settle bench, nominal, tt /
 ss_cold / ff_hot, the schematic runs by `signoff sim ... settle --schematic`
 without the GN and GP wire loads that the extraction now carries). The late
 swap flip at slow and cold is where the drawn core's parasitics cost the most,
@@ -122,10 +124,12 @@ them. The model bench runs four short block decks at its corner (follower
 transfer, settling and the swap kick, both comparators with a `.noise`
 estimate of the main comparator's noise, and the CDAC thresholds with their
 real switches), reads the CDAC capacitors from the netlist, and makes one
-whole-converter dc run beside them. It then converts a 4096-sample coherent
+whole-converter dc run beside them, which stops after the eight DC inputs. It then converts a 4096-sample coherent
 tone at -1 dBFS in bin 2047 (999.5 kHz, noise seed 1) and the eight DC inputs.
 The block parameters are nominal, so the model's SNDR is that of a die without
-mismatch. The code-dependent part of the main comparator's trip point with
+mismatch. The bench `model_blocks` runs the same model from the block decks
+alone, without the dc run and the agreement figure, at the typical corner,
+which is where the planted CDAC fault is simulated (row `sfdr_typ`). The code-dependent part of the main comparator's trip point with
 floating top plates (up to 0.6 mV, doc/failures.rst) is not in it.
 
 | Model figure | tt | ss_cold | ff_hot |
@@ -178,29 +182,29 @@ moves with its common mode by more than the review allows in 8 of 30 samples
 
 ### CPU time
 
-Each bench's CPU time for one run, as the clean-clone CI run of f59da3b measured
-it with all eight cores busy (the run's wall time on its own core, from its
-folder's file times), and for the dc bench also on an otherwise idle machine:
+Each bench's time for one run in the clean-clone CI run of 2062ab5, with all
+eight cores busy (the run's wall time on its own core, from its folder's file
+times; the model and power benches also print each deck's CPU time):
 
-| Bench | Runs in CI | CPU time of one run |
+| Bench | Runs in CI | Time of one run |
 |---|---|---|
-| dc | 10 | 17.2 to 18.9 min (11.7 min idle, tt) |
-| model (dc deck beside four block decks) | 3 | 17.3 to 18.1 min (dc deck 16.1 to 16.8 min, block decks 2.8 to 3.1 min) |
-| settle | 3 | 10.2 to 11.2 min |
-| power (two decks side by side) | 1 | 8.6 min (8.4 and 8.3 min of CPU per deck) |
-| flow | 1 | 5.5 min |
-| offset | 30 | 0.8 to 1.2 min |
-| startup, dip, headroom, logic | 8 | under 10 s |
-| fs_followers and fs_swap configurations, whole | 2 | about 1.5 min together |
+| dc | 10 | 7.8 to 9.7 min |
+| model (dc deck beside four block decks) | 3 | 8.1 to 8.5 min (dc deck 7.1 to 7.6 min of CPU, block decks 1.6 to 1.7 min) |
+| settle | 3 | 5.2 to 5.7 min |
+| power (two decks side by side) | 1 | 5.5 min (4.5 and 5.4 min of CPU) |
+| flow | 1 | 3.3 min |
+| model_blocks | 1, and once for the planted CDAC fault | 1.4 min, 1.1 min |
+| offset | 30 | 23 to 39 s |
+| startup, dip, headroom, logic | 8 | under 5 s |
 
-The whole `.ci/run` took 68.3 minutes on 8 cores (360 minutes of CPU), over its
-30-minute aim (`signoff/pending`). signoff's spec check took 41 minutes, because
-the ten dc runs and the three model runs, each a whole-converter run of about
-17 minutes with the cores busy, fill two rounds of the cores, and the faults
-took 26 minutes more, because the planted CDAC fault reruns the model bench at
-every corner. `make modes` takes about 15 minutes of one core for each of its
-four converter runs, `make comparator` about 50 minutes (30 samples), and
-`make crossings` about 15 minutes.
+The whole `.ci/run` took 22.8 minutes on 8 cores: 21.1 minutes for the spec
+check, 1.1 minutes for the faults, and the rest for the build, the
+measurement tests and the two drawn blocks' configurations. The same dc deck
+took 17 to 19 minutes a run in the CI run of f59da3b, so CI's wall time moves
+with the machine's speed and load as much as with the benches. `make modes`
+takes about 15 minutes of one core for each of its four converter runs,
+`make comparator` about 50 minutes (30 samples), and `make crossings` about
+15 minutes, all three measured on the machine of f59da3b's CI run.
 
 ## Use
 
@@ -245,10 +249,10 @@ during the supply ramp with overload frames).
 | `rtl/fs_sar.sv` | conversion control, clock-gated |
 | `benches/` | ngspice decks, one for each bench in the configurations |
 | `measure/` | figures computed from what the decks write (code error, settling error, offset referral, power) |
-| `model/` | converter model of one corner, run by the model bench |
+| `model/` | converter model of one corner, run by `scripts/model_bench.sh` for the model and model_blocks benches |
 | `flow/` | stock OpenROAD flow configuration and its script |
 | `budget/budget.py` | noise and distortion budget against the SNDR row |
-| `scripts/` | synthesis onto the kit's standard cells, the extracted netlists with each device's fingers merged back, and the datasheet's plots |
+| `scripts/` | synthesis onto the kit's standard cells, the extracted netlists with each device's fingers merged back, the model bench's runs, and the datasheet's plots |
 | `signoff/` | configurations (the converter, and each drawn block), the copy of the locked limits, the open items |
 | `sweeps/` | the crossing corners for `make crossings` |
 | `doc/` | datasheet, design review, design failures, comparator figures, crossings, plots and layout pictures |
