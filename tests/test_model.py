@@ -196,7 +196,7 @@ def test_unknown_mode_is_refused():
 
 
 @pytest.mark.parametrize("arguments", [[], ["blocks"]])
-def test_either_mode_fails_without_its_runs(arguments, monkeypatch):
+def test_either_mode_fails_outside_a_signoff_run(arguments, monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_CAP", "SIGNOFF_TEMP", "SIGNOFF_SEED"):
         monkeypatch.delenv(name, raising=False)
     assert model_main(arguments) == 1
