@@ -242,6 +242,18 @@ Main comparator offset that moves with the common mode
    would need capacitors that break the decision-time budget, so the
    comparator keeps its sizes.
 
+   Since a wider tail made it worse, three weaker tails were run the same way
+   (``signoff sim ... comparator --corner ss_cold --samples 30 --schematic``
+   on a copy of the tree). A tail of half the width (1 um) gave 0.119 mV
+   sigma, with the worst sample at 0.234 mV and 3 of 30 over, but slowed the
+   decision at 0.48 V to 4.85 ns at most, 0.15 ns inside the 5 ns budget at
+   slow and cold and likely over it at the slow, hot crossing. A tail of twice
+   the length (1 um) gave 0.133 mV (worst 0.270 mV, 6 over) at 4.54 ns. A
+   quarter-width tail (0.5 um) did not decide within the bench's window at
+   all. None brings every sample under the quarter LSB, and the best one gives
+   up almost all of the decision-time margin, so the comparator keeps its
+   sizes.
+
 No operating point for one offset sample
    With the common-mode sense in place and the core extracted, sample 24 of
    the offset bench's 30 found no operating point: gmin stepping, source
