@@ -205,7 +205,7 @@ of the 30 samples move by more than 0.2 mV. The worst (sample 22, from
 an LSB at the input. The quarter-LSB criterion is therefore missed at
 ss_cold. The review's remedy for this case is a lower VCMT tap impedance or a
 VCMT charge held constant from frame to frame, and the circuit does not have
-either yet. Seven sizing variants of the pair, the integration capacitors, the
+either yet. Eight sizing variants of the pair, the integration capacitors, the
 latch and the tail are recorded in ``doc/failures.rst``, and none brings every
 sample under the limit within the decision-time budget. Most of the move lies between 0.55 V
 and 0.72 V, and little between 0.48 V and 0.55 V (0.04 mV sigma), so the
