@@ -38,7 +38,7 @@ schematics with estimated wire loads in `cells/fs_adc.spice`.
 Every figure below comes from one run of the README's test command on a clean
 clone of commit 2062ab5 (`.ci/run` on 2026-12-23, `SIGNOFF PASS` for all three
 configurations), so from CI's own `signoff run`. Later commits change
-documents only. The follower pair and the swap switches come from
+documents, the open items and one test's name only. The follower pair and the swap switches come from
 their extraction in every row, and the other blocks from their schematics with
 estimated wire loads. Model rows come from the model bench at the same corner.
 The report of that run is `build/signoff/fagus_swap/report.json`, and only its
@@ -71,8 +71,7 @@ The four planted faults are caught in the same run: a shorted reference
 resistor (headroom), a shortened gate stub in the fs_followers layout (LVS),
 DOUT written as SWAP then nine bits (logic testbench, 37 failures) and 16 unit
 capacitors missing from the MSB (model SFDR at tt, 41.6 dB, from the
-model's block decks alone). Note that the three dc runs at
-ff_hot found their operating point only through ngspice's transient fallback
+model's block decks alone). Note that the three dc runs at ff_hot found their operating point only through ngspice's transient fallback
 after gmin and source stepping failed, which signoff notes. Their codes are
 within the rows and follow eight offset frames, but the fallback was not
 removed.
@@ -81,9 +80,9 @@ The two drawn blocks' own rows run on their Magic extraction in their own
 configurations, which also pass DRC and LVS.
 
 Extracted beside schematic, for the two rows that the specification sets on
-the extracted core: settling is 0.033 / 0.248 / 0.018 LSB on the extracted core
-(CI run of 2062ab5) and 0.041 / 0.032 / 0.040 LSB on the schematic (settle bench, nominal, tt /
-ss_cold / ff_hot, the schematic runs by `signoff sim ... settle --schematic`
+the extracted core: settling is 0.033 / 0.248 / 0.018 LSB on the extracted
+core (CI run of 2062ab5) and 0.041 / 0.032 / 0.040 LSB on the schematic
+(settle bench, nominal, tt / ss_cold / ff_hot, the schematic runs by `signoff sim ... settle --schematic`
 without the GN and GP wire loads that the extraction now carries). The late
 swap flip at slow and cold is where the drawn core's parasitics cost the most,
 and half the row's margin is left there. The offset row has not been rerun on the schematic since the
@@ -124,13 +123,14 @@ them. The model bench runs four short block decks at its corner (follower
 transfer, settling and the swap kick, both comparators with a `.noise`
 estimate of the main comparator's noise, and the CDAC thresholds with their
 real switches), reads the CDAC capacitors from the netlist, and makes one
-whole-converter dc run beside them, which stops after the eight DC inputs. It then converts a 4096-sample coherent
-tone at -1 dBFS in bin 2047 (999.5 kHz, noise seed 1) and the eight DC inputs.
+whole-converter dc run beside them, which stops after the eight DC inputs. It
+then converts a 4096-sample coherent tone at -1 dBFS in bin 2047 (999.5 kHz,
+noise seed 1) and the eight DC inputs.
 The block parameters are nominal, so the model's SNDR is that of a die without
 mismatch. The bench `model_blocks` runs the same model from the block decks
 alone, without the dc run and the agreement figure, at the typical corner,
-which is where the planted CDAC fault is simulated (row `sfdr_typ`). The code-dependent part of the main comparator's trip point with
-floating top plates (up to 0.6 mV, doc/failures.rst) is not in it.
+which is where the planted CDAC fault is simulated (row `sfdr_typ`). The
+code-dependent part of the main comparator's trip point with floating top plates (up to 0.6 mV, doc/failures.rst) is not in it.
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
