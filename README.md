@@ -70,9 +70,10 @@ last line decides what is signed off. The datasheet is `doc/datasheet.rst`.
 The four planted faults are caught in the same run: a shorted reference
 resistor (headroom), a shortened gate stub in the fs_followers layout (LVS),
 DOUT written as SWAP then nine bits (logic testbench, 37 failures) and 16 unit
-capacitors missing from the MSB (model SFDR at tt, 41.6 dB, from the
-model's block decks alone). Note that the three dc runs at ff_hot found their operating point only through ngspice's transient fallback
-after gmin and source stepping failed, which signoff notes. Their codes are
+capacitors missing from the MSB (model SFDR at tt, 41.6 dB, from the model's
+block decks alone). Note that the three dc runs at ff_hot found their
+operating point only through ngspice's transient fallback after gmin and
+source stepping failed, which signoff notes. Their codes are
 within the rows and follow eight offset frames, but the fallback was not
 removed.
 
@@ -125,12 +126,12 @@ estimate of the main comparator's noise, and the CDAC thresholds with their
 real switches), reads the CDAC capacitors from the netlist, and makes one
 whole-converter dc run beside them, which stops after the eight DC inputs. It
 then converts a 4096-sample coherent tone at -1 dBFS in bin 2047 (999.5 kHz,
-noise seed 1) and the eight DC inputs.
-The block parameters are nominal, so the model's SNDR is that of a die without
+noise seed 1) and the eight DC inputs. The block parameters are nominal, so the model's SNDR is that of a die without
 mismatch. The bench `model_blocks` runs the same model from the block decks
 alone, without the dc run and the agreement figure, at the typical corner,
 which is where the planted CDAC fault is simulated (row `sfdr_typ`). The
-code-dependent part of the main comparator's trip point with floating top plates (up to 0.6 mV, doc/failures.rst) is not in it.
+code-dependent part of the main comparator's trip point with floating top
+plates (up to 0.6 mV, doc/failures.rst) is not in it.
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
