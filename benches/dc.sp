@@ -1,4 +1,4 @@
-fagus-swap dc: whole converter, offset frames, then eight DC inputs, a late sign change and two full-scale points
+fagus-swap dc: whole converter, offset frames, eight DC inputs, a late sign change, two full-scale points and a common-mode step
 
 .include ../cells/fs_adc.spice
 .param vdd=1.2 vref=1.2 cm=0.6
@@ -22,12 +22,17 @@ vcal cal 0 0
 * in frame 8 + i and changes in cycle 20 of the frame before, while the follower
 * gates hold. Frame 16 is +30 mV at its last swap strobe and -40 mV, flat, from
 * 9 ns before its sampling edge, so its sign changes after the swap decision.
+* Frames 17 and 18 are the full-scale points. Frame 19 is +0.25 V with the input
+* common mode stepped up by 50 mV 200 ns before its sampling edge, faster than
+* the common-mode sense can follow.
 vdiff vd 0 pwl(0 0 3809.6875n 0 3810.6875n 0.7 4309.6875n 0.7 4310.6875n -0.7 4809.6875n -0.7 4810.6875n 0.35
 + 5309.6875n 0.35 5310.6875n -0.35 5809.6875n -0.35 5810.6875n 0.05 6309.6875n 0.05 6310.6875n -0.05
 + 6809.6875n -0.05 6810.6875n 0.004 7309.6875n 0.004 7310.6875n -0.004 7809.6875n -0.004 7810.6875n 0.03
-+ 8101.375n 0.03 8105.375n -0.04 8309.6875n -0.04 8310.6875n 0.8 8809.6875n 0.8 8810.6875n -0.8)
-bplus vinp_source 0 v={cm}+v(vd)/2
-bminus vinn_source 0 v={cm}-v(vd)/2
++ 8101.375n 0.03 8105.375n -0.04 8309.6875n -0.04 8310.6875n 0.8 8809.6875n 0.8 8810.6875n -0.8
++ 9309.6875n -0.8 9310.6875n 0.25)
+vcommon cmstep 0 pwl(0 0 9414.375n 0 9415.375n 0.05)
+bplus vinp_source 0 v={cm}+v(cmstep)+v(vd)/2
+bminus vinn_source 0 v={cm}+v(cmstep)-v(vd)/2
 rplus vinp_source vinp 5k
 rminus vinn_source vinn 5k
 
@@ -58,7 +63,7 @@ aoutput [do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] [dout9 dout8 dout7 dou
 
 .control
 save vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xadc.vcmt xadc.topp xadc.topn
-tran 0.5n 9.5u 0 2n
+tran 0.5n 10u 0 2n
 let top_cm = (v(xadc.topp) + v(xadc.topn)) / 2
 let vcmt = v(xadc.vcmt)
 linearize vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vcmt top_cm

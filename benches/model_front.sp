@@ -46,8 +46,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata model_front.txt v(vd) v(fn) v(fp) v(rn) v(rp) magnitude
 
-* tracking delay of the magnitude at 1 MHz, at three input levels
-foreach level 0.05 0.35 0.7
+* tracking delay of the magnitude at 1.25 MHz, at levels from just below zero to full scale
+foreach level -0.08 0.02 0.1 0.2 0.35 0.5 0.6 0.7 0.78
   alter vdiff dc=$level
   ac lin 3 0.5meg 2meg
   let transfer = (v(fn) - v(fp)) / v(vd)

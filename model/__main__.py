@@ -57,7 +57,9 @@ def block_parameters(parameters):
     show("follower_gain_0v", front.gain(0.0), "magnitude per input volt, routing straight")
     show("follower_gain_0p7v", front.gain(0.7))
     show("follower_gain_neg0p1v", front.gain(-0.1), "below zero, routing wrong")
-    show("track_delay_ns", 1e9 * front.delay_s, "5 kOhm, swap switch and follower gates, at 1.25 MHz")
+    for level, delay in zip(front.delay_levels, front.delays_s):
+        show(f"track_delay_ns_{level:g}v".replace(".", "p").replace("-", "neg"), 1e9 * delay,
+             "5 kOhm, swap switch and follower gates, 0.5 to 2 MHz, routing straight")
     for volts, excess in zip(settle.levels[1:], settle.excess[1:]):
         show(f"swap_kick_mv_{volts:g}v".replace(".", "p"), 1e3 * excess, "sampled less static magnitude")
     show("step_residue_mv", 1e3 * settle.step_residue, "+0.8 V to -0.8 V step")

@@ -190,13 +190,45 @@ class Front:
 
     inputs: np.ndarray  # differential input at the source, routing straight
     magnitudes: np.ndarray  # FN - FP + RP - RN
-    delay_s: float
+    delay_levels: np.ndarray  # routed input of each delay run
+    delays_s: np.ndarray
 
     def transfer(self, routed):
         return np.interp(routed, self.inputs, self.magnitudes)
 
     def gain(self, volts):
         return float(np.interp(volts, self.inputs, np.gradient(self.magnitudes, self.inputs)))
+
+    @property
+    def delay_s(self):
+        return float(np.mean(self.delays_s))
+
+    def delay(self, routed):
+        """Tracking delay at a routed input level, between the measured levels."""
+        return np.interp(routed, self.delay_levels, self.delays_s)
+
+
+TRACK_DELAY = re.compile(r"^track_delay_ns\s*=\s*(\S+) at (\S+) V", re.M)
+
+
+def track_delays(path):
+    """(levels, delays in seconds) from the front deck's 'track_delay_ns = D at L V' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    try:
+        found = sorted((float(level), 1e-9 * float(delay)) for delay, level in TRACK_DELAY.findall(path.read_text(errors="replace")))
+    except ValueError:
+        raise ModelError(f"{path}: a tracking delay or its level is not a number") from None
+    if len(found) < 3:
+        raise ModelError(f"{path}: {len(found)} tracking delays, not three or more")
+    levels = np.array([level for level, _ in found])
+    delays = np.array([delay for _, delay in found])
+    if np.any(np.diff(levels) <= 0):
+        raise ModelError(f"{path}: two tracking delays at one level")
+    if not np.all((delays > 0) & (delays < 50e-9)):
+        raise ModelError(f"{path}: tracking delays {delays * 1e9} ns")
+    return levels, delays
 
 
 def front_from_run(folder):
@@ -208,10 +240,7 @@ def front_from_run(folder):
         raise ModelError(f"model_front.txt: the sweep spans {inputs[0]:.2f} to {inputs[-1]:.2f} V, not -0.15 to 0.8 V")
     if np.any(np.diff(magnitudes) <= 0):
         raise ModelError("model_front.txt: the magnitude does not rise with the input")
-    delays = echoed(Path(folder) / "model_front.log", "track_delay_ns")
-    if len(delays) != 3 or not all(0 < delay < 50 for delay in delays):
-        raise ModelError(f"model_front.log: tracking delays {delays} ns")
-    return Front(inputs, magnitudes, 1e-9 * float(np.mean(delays)))
+    return Front(inputs, magnitudes, *track_delays(Path(folder) / "model_front.log"))
 
 
 @dataclass

@@ -122,12 +122,20 @@ def convert_dc(parameters, volts):
 
 
 def tone(parameters, samples, cycles, amplitude, phase, seed):
-    """A coherent tone at 2 MS/s, with the input network's delay and the swap lead."""
+    """A coherent tone at 2 MS/s, with the input network's delay at each sample's
+    level and the swap lead."""
     frequency = cycles * SAMPLE_RATE_HZ / samples
-    moments = np.arange(samples) / SAMPLE_RATE_HZ - parameters.front.delay_s
+    edges = np.arange(samples) / SAMPLE_RATE_HZ
+
+    def at(moments):
+        return amplitude * np.sin(2 * np.pi * frequency * moments + phase)
+
+    # the delay depends on the routed level, which the mean delay finds closely enough
+    front = parameters.front
+    moments = edges - front.delay(np.abs(at(edges - front.delay_s)))
 
     def level(shift):
-        return amplitude * np.sin(2 * np.pi * frequency * (moments - shift) + phase)
+        return at(moments - shift)
 
     noise = Noise(np.random.default_rng(seed))
     return convert(parameters, level(SWAP_LEAD_S), level(0.0), level(2 * SWAP_LEAD_S), noise)

@@ -20,7 +20,7 @@ for deck in $decks; do
   stop=
   if [ "$deck" = model_dc ]; then
     source=benches/dc.sp
-    stop="s|^tran 0.5n 9.5u 0 2n\$|tran 0.5n 8u 0 2n|"
+    stop="s|^tran 0.5n 10u 0 2n\$|tran 0.5n 8u 0 2n|"
   fi
   sed -e "s|\$ROOT|$PWD|g" -e "$stop" \
       -e "s|^\.include \.\./cells/fs_adc\.spice|.include \$SIGNOFF_HEADER\n.include \$SIGNOFF_NETLIST\n.include $PWD/cells/fs_adc.spice|" \

@@ -3,8 +3,8 @@ import pytest
 
 from model import converter, measures
 from model.__main__ import main as model_main
-from model.blocks import (Cdac, CdacRun, Comparators, ModelError, Parameters, crossings, echoed, front_from_run,
-                          read_table)
+from model.blocks import (Cdac, CdacRun, Comparators, Front, ModelError, Parameters, crossings, echoed, front_from_run,
+                          read_table, track_delays)
 
 SAMPLES = 4096
 TONE_BIN = 2047
@@ -167,9 +167,39 @@ def test_front_sweep_must_rise(tmp_path):
     magnitudes[5] = magnitudes[4]
     rows = "".join(f"{x:.4f} {x:.4f} 0 0 0 0 {y:.6f}\n" for x, y in zip(inputs, magnitudes))
     (tmp_path / "model_front.txt").write_text("v-sweep v(vd) v(fn) v(fp) v(rn) v(rp) magnitude\n" + rows)
-    (tmp_path / "model_front.log").write_text("track_delay_ns = 5.6 at 0.05 V\n" * 3)
+    (tmp_path / "model_front.log").write_text("".join(f"track_delay_ns = 5.6 at {level} V\n" for level in (0.05, 0.35, 0.7)))
     with pytest.raises(ModelError):
         front_from_run(tmp_path)
+
+
+def test_tracking_delay_follows_the_level(tmp_path):
+    path = tmp_path / "model_front.log"
+    path.write_text("track_delay_ns = 6.0 at 0.7 V\ntrack_delay_ns = 4.0 at 0.1 V\ntrack_delay_ns = 5.0 at 0.4 V\n")
+    levels, delays = track_delays(path)
+    assert list(levels) == [0.1, 0.4, 0.7]
+    assert delays * 1e9 == pytest.approx([4.0, 5.0, 6.0])
+    inputs = np.arange(-0.2, 0.8501, 0.05)
+    front = Front(inputs, 0.9 * inputs, levels, delays)
+    assert front.delay(np.array([0.25, 0.55])) * 1e9 == pytest.approx([4.5, 5.5])
+    assert front.delay_s == pytest.approx(5e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "track_delay_ns = 5.6 at 0.05 V\ntrack_delay_ns = 5.7 at 0.35 V\n",
+    "track_delay_ns = 5.6 at 0.05 V\ntrack_delay_ns = 5.7 at 0.05 V\ntrack_delay_ns = 5.8 at 0.7 V\n",
+    "track_delay_ns = 5.6 at 0.05 V\ntrack_delay_ns = -1 at 0.35 V\ntrack_delay_ns = 5.8 at 0.7 V\n",
+    "track_delay_ns = 5.6 at 0.05 V\ntrack_delay_ns = 5,7 at 0.35 V\ntrack_delay_ns = 5.8 at 0.7 V\n",
+])
+def test_tracking_delays_short_repeated_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "model_front.log"
+    path.write_text(text)
+    with pytest.raises(ModelError):
+        track_delays(path)
+
+
+def test_missing_front_log_fails(tmp_path):
+    with pytest.raises(ModelError):
+        track_delays(tmp_path / "model_front.log")
 
 
 def test_crossing_between_readings():
