@@ -1,21 +1,25 @@
 * fs_followers: main and replica class-A source followers
 .subckt fs_followers GN GP VCM FN FP RN RP IBN IBP VDD VSS
 
-* NMOS follower, 8 main and 4 replica units
-* W 24u L 0.2u: weak inversion for gm at 50u, L past the reverse short-channel bump
-* for the lowest VGS, and 38 um2 per main device for about 1.1 mV main-to-replica sigma
-xmn1 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xmn2 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xmn3 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xmn4 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xmn5 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xmn6 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xmn7 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xmn8 VDD GN FN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xrn1 VDD VCM RN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xrn2 VDD VCM RN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xrn3 VDD VCM RN VSS sg13_lv_nmos w=24u l=0.2u ng=6
-xrn4 VDD VCM RN VSS sg13_lv_nmos w=24u l=0.2u ng=6
+* NMOS follower, 8 main and 4 replica units, in isolated p-wells
+* Body on source (FN, RN) in the kit's isolated p-well, so there is no body effect
+* and gN comes within about 0.02 of gP. The n-well ring and buried n-layer around
+* each well sit on VDD, which leaves the well junction between FN or RN and VDD.
+* W 24u L 0.2u: weak inversion for gm at 50u, and 38 um2 per main device for about
+* 1.1 mV main-to-replica sigma. Without body effect VGS falls by about 30 mV, so the
+* sizes stay. A longer L lowers VGS a little more but adds gate charge.
+xmn1 VDD GN FN FN sg13_lv_nmos w=24u l=0.2u ng=6
+xmn2 VDD GN FN FN sg13_lv_nmos w=24u l=0.2u ng=6
+xmn3 VDD GN FN FN sg13_lv_nmos w=24u l=0.2u ng=6
+xmn4 VDD GN FN FN sg13_lv_nmos w=24u l=0.2u ng=6
+xmn5 VDD GN FN FN sg13_lv_nmos w=24u l=0.2u ng=6
+xmn6 VDD GN FN FN sg13_lv_nmos w=24u l=0.2u ng=6
+xmn7 VDD GN FN FN sg13_lv_nmos w=24u l=0.2u ng=6
+xmn8 VDD GN FN FN sg13_lv_nmos w=24u l=0.2u ng=6
+xrn1 VDD VCM RN RN sg13_lv_nmos w=24u l=0.2u ng=6
+xrn2 VDD VCM RN RN sg13_lv_nmos w=24u l=0.2u ng=6
+xrn3 VDD VCM RN RN sg13_lv_nmos w=24u l=0.2u ng=6
+xrn4 VDD VCM RN RN sg13_lv_nmos w=24u l=0.2u ng=6
 
 * NMOS sinks, 8 main and 4 replica units
 * W 40u L 1u: deep weak inversion holds vdss near its 0.1 V floor

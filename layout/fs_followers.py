@@ -14,6 +14,7 @@ METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 NWELL = (31, 0)
 PSD = (14, 0)
+NBULAY = (32, 0)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -65,6 +66,18 @@ DEVICE_GAP = 0.6
 ISLAND_GAP = 2.8
 WELL_MARGIN = 0.4
 
+# Isolated p-wells, from the isolbox PCell with its 1.05 um ring. Each Activ
+# keeps 0.675 um inside its box's opening, past the 0.59 um that nBuLay's
+# 1.24 um enclosure (nmosi.b) needs. Neighbouring boxes abut rather than share
+# a wall, because the PCell's contact column sits 15 nm off the wall's centre
+# and two overlapping columns become ContBar.
+RING = 1.05
+RING_METAL = 0.54
+ISO_MARGIN = 0.675
+ISO_GAP = 2 * RING + 2 * ISO_MARGIN
+ISO_TOP = 1.0
+ISO_ROW_GAP = 3.6
+
 tracks = []
 
 
@@ -74,12 +87,13 @@ def track(net, y, x1, x2):
 
 
 def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
-            sd_nets, gate_nets, islands=False, sources_to_tap=False):
+            sd_nets, gate_nets, islands=False, sources_to_tap=False, isolated=False):
     """Draws one interleaved row of unit devices with its tap and tracks, and
     returns the Activ bottom of the next row.
 
     pattern holds one letter a unit (M main, R replica, D dummy), and roles maps
-    M and R to (gate, drain, source) nets.
+    M and R to (gate, drain, source) nets. An isolated row puts each island of
+    NMOS units in an isolbox whose ring goes to the row's VDD track.
     """
     finger_width = width / fingers
     unit = pcell(device, w="%gu" % width, l="%gu" % length, ng=fingers)
@@ -99,10 +113,11 @@ def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
     def extent(cell):
         return max(right for left, right in spans(cell, ACTIV))
 
+    island_gap = ISO_GAP if isolated else ISLAND_GAP
     total = 0.0
     for index, (kind, letters) in enumerate(groups):
         if index:
-            total += ISLAND_GAP
+            total += island_gap
         total += sum(extent(dummy if letter == "D" else unit) for letter in letters)
         total += DEVICE_GAP * (len(letters) - 1)
 
@@ -111,7 +126,7 @@ def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
     group_spans = []
     for index, (kind, letters) in enumerate(groups):
         if index:
-            x += ISLAND_GAP
+            x += island_gap
         start = x
         for number, letter in enumerate(letters):
             if number:
@@ -140,6 +155,24 @@ def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
             # narrower than pSD.b allows.
             rect(PSD, start - 0.18, y - 0.3, end + 0.18, y + finger_width + 0.3)
 
+    # one isolbox an island, opening from the tap to above the gate stubs
+    rings = []
+    if isolated:
+        bottom = round(tap_y - ISO_MARGIN, 3)
+        height = round(y + finger_width + ISO_TOP - bottom, 3)
+        for start, end in group_spans:
+            opening = round(start - ISO_MARGIN, 3)
+            width = round(end - start + 2 * ISO_MARGIN, 3)
+            box = pcell("isolbox", l="%gu" % round(width + 2 * RING, 3), w="%gu" % round(height + 2 * RING, 3),
+                        wellwidth="%gu" % RING, cont_ring="O")
+            place(box, opening, bottom)
+            rings += [opening - RING_METAL, opening + width + RING_METAL]
+
+        # nBuLay across the abutting walls, whose 0.8 um notches NBL.b forbids
+        buried = RING - 0.4
+        for (_, end), (start, _) in zip(group_spans, group_spans[1:]):
+            rect(NBULAY, end + ISO_MARGIN, bottom - buried, start - ISO_MARGIN, bottom + height + buried)
+
     # source and drain strips, widened for Via1
     top_y = y + finger_width
     for letter, strips, polys in devices:
@@ -167,7 +200,9 @@ def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
         if letter == "D":
             rect(METAL1, strips[0] - 0.12, tap_y + 0.5, strips[-1] + 0.12, top_y + 0.46)
 
-    # source and drain tracks
+    # source and drain tracks, across the rings too
+    if isolated:
+        left, right = left - ISO_MARGIN - RING, right + ISO_MARGIN + RING
     for number, net in enumerate(sd_nets):
         track_y = y + TRACK_FIRST + number * TRACK_PITCH
         if track_y + TRACK_WIDTH / 2 > top_y - 0.3:
@@ -182,6 +217,9 @@ def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
                     strip_net = source if index % 2 == 0 else drain
                 if strip_net == net:
                     square(VIA1, strip, track_y, 0.19)
+        if net == "VDD":
+            for ring in sorted(set(round(ring, 3) for ring in rings)):
+                square(VIA1, ring, track_y, 0.19)
 
     # gate tracks
     for number, net in enumerate(gate_nets):
@@ -192,7 +230,7 @@ def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
                 square(VIA1, (strips[0] + strips[-1]) / 2, track_y, 0.19)
 
     return (top_y + GATE_TRACK_FIRST + (len(gate_nets) - 1) * GATE_TRACK_PITCH
-            + ROW_GAP + TAP_GAP + TAP_HEIGHT)
+            + (ISO_ROW_GAP if isolated else ROW_GAP) + TAP_GAP + TAP_HEIGHT)
 
 
 # Rows, bottom to top. The units alternate main and replica common-centroid,
@@ -203,9 +241,12 @@ y = 0.0
 y = mos_row(y, "nmos", 40, 1, 8, PATTERN,
             {"M": ("IBN", "FN", "VSS"), "R": ("IBN", "RN", "VSS")}, "VSS",
             ["FN", "RN", "VSS"], ["IBN"], sources_to_tap=True)
+
+# Each NMOS follower island sits in its own isolated p-well with the body on
+# its source, as the PMOS islands do, and the end dummies join the main wells.
 y = mos_row(y, "nmos", 24, 0.2, 6, PATTERN,
-            {"M": ("GN", "VDD", "FN"), "R": ("VCM", "VDD", "RN")}, "VSS",
-            ["VDD", "FN", "RN", "VSS"], ["GN", "VCM"])
+            {"M": ("GN", "VDD", "FN"), "R": ("VCM", "VDD", "RN")}, "FN",
+            ["VDD", "FN", "RN"], ["GN", "VCM"], islands=True, sources_to_tap=True, isolated=True)
 
 # Each PMOS follower island has its n-well on its own source, so main and
 # replica sit in separate wells and the end dummies join the main wells.
