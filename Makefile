@@ -25,6 +25,7 @@ build/rtl/fs_sar_normal.vvp: rtl/fs_sar.sv
 	iverilog -g2012 -Wall -P fs_sar.DISCARD_FRAMES=0 -P fs_sar.OFFSET_FRAMES=0 -o $@ $<
 
 # the drawn core, from the kit's PCells, and its extraction with the fingers merged
+# and the junctions of the wells on signal nets added
 DRAWN = fs_followers fs_swap
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.extracted.spice)
@@ -33,9 +34,15 @@ build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd output=$@
 
-build/layout/%.extracted.spice: build/layout/%.gds scripts/merge_fingers.py cells/%.spice
+# Reverse bias of the wells on each signal net at 1.2 V and typical, from a DC
+# run of the followers: FN and FP at the middle of their follower's half of the
+# input (0.6 to 1.0 V above, 0.2 to 0.6 V below), RN and RP at VCM.
+WELL_BIAS_fs_followers = FN=0.69 RN=0.87 FP=0.74 RP=0.93
+
+build/layout/%.extracted.spice: build/layout/%.gds scripts/merge_fingers.py scripts/well_junctions.py cells/%.spice
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice cells/$*.spice $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice cells/$*.spice build/layout/$*.merged.spice
+	$(PYTHON) scripts/well_junctions.py build/layout/$*.gds build/layout/$*.merged.spice $@ $(WELL_BIAS_$*)
 
 # conversion control on the kit's cells, as built and as the power bench runs it
 synth: build/logic/fs_sar_cells.spice build/logic/fs_sar_normal_cells.spice

@@ -1,17 +1,14 @@
 fs_followers follower time constant into CM, 10 mV gate steps
 
+.include cells/fs_iref.spice
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
+vreference vref_source 0 {vref}
+rreference vref_source vref 2
 
-* Bias diodes sized like the reference block's, fed from high-impedance sources
-ibiasn vdd ibn 1.7u
-rbiasn vdd ibn 100meg
-xdiode_n ibn ibn vss vss sg13_lv_nmos w=11u l=1u ng=2
-xcap_n ibn vss cap_cmim w=20u l=20u
-ibiasp ibp vss 1.7u
-rbiasp ibp vss 100meg
-xdiode_p ibp ibp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
-xcap_p vdd ibp cap_cmim w=20u l=20u
+* Bias from the converter's own reference, so the followers run at the corner's current
+xiref ibn ibp vcm_tap vcmt vref vdd vss fs_iref
 
 * Gates at the 0.6 V common mode, each behind a swap switch's 1.8 kOhm,
 * stepped apart by 10 mV at 10 ns
@@ -31,11 +28,12 @@ xcxn rn vss cap_cmim w=31.6u l=31.6u
 xcxp rp vss cap_cmim w=31.6u l=31.6u
 
 .nodeset v(ibn)=0.25 v(ibp)=0.8
-.save v(fn) v(fp) v(ibn) v(ibp)
+.save v(fn) v(fp) v(ibn) v(ibp) i(vsupply)
 
 .control
 set num_threads=1
 tran 50p 50n
+meas tran supply find i(vsupply) at=9.9n
 meas tran fn_start find v(fn) at=9.9n
 meas tran fn_end find v(fn) at=49.9n
 meas tran fp_start find v(fp) at=9.9n
@@ -49,10 +47,19 @@ let tau_p = (fp_cross - 10.05n)*1e9
 let gain_n = (fn_end - fn_start)/0.01
 let gain_p = (fp_start - fp_end)/0.01
 let tau = (tau_n + tau_p + abs(tau_n - tau_p))/2
+let supply_ua = -1e6*supply
+echo "supply_ua = $&supply_ua"
 echo "tau_n_ns = $&tau_n"
 echo "tau_p_ns = $&tau_p"
 echo "gain_n = $&gain_n"
 echo "gain_p = $&gain_p"
-echo "tau_ns = $&tau"
+
+* A reference left at zero current gives no step and no tau, but a stale one
+* could still pass, so tau is printed only with the followers drawing current.
+if supply_ua > 60
+  echo "tau_ns = $&tau"
+else
+  echo "supply current too low, reference not running"
+end
 .endc
 .end
