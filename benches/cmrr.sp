@@ -54,6 +54,7 @@ echo "gain_p = $&gain_p"
 * magnitude per volt of common mode
 ac dec 2 10k 10meg
 let common = abs(v(fn) - v(fp) + v(rp) - v(rn))
+set common_plot = $curplot
 
 * magnitude per volt of differential input, same operating point
 alter vcommon ac=0
@@ -62,7 +63,7 @@ alter @vminus[acmag]=0.5
 alter @vminus[acphase]=180
 ac dec 2 10k 10meg
 let differential = abs(v(fn) - v(fp) + v(rp) - v(rn))
-let common = ac1.common
+let common = {$common_plot}.common
 let frequency_hz = real(frequency)
 let cmrr = 20*log10(differential/common)
 
