@@ -54,8 +54,8 @@ echo "tau_p_ns = $&tau_p"
 echo "gain_n = $&gain_n"
 echo "gain_p = $&gain_p"
 
-* A reference left at zero current gives no step and no tau, but a stale one
-* could still pass, so tau is printed only with the followers drawing current.
+* With the reference off the followers carry no current and the crossings mean
+* nothing, so tau is printed only while the followers draw current.
 if supply_ua > 60
   echo "tau_ns = $&tau"
 else
