@@ -39,8 +39,12 @@ build/layout/%.gds: layout/%.py
 # input (0.6 to 1.0 V above, 0.2 to 0.6 V below), RN and RP at VCM.
 WELL_BIAS_fs_followers = FN=0.69 RN=0.87 FP=0.74 RP=0.93
 
+# fs_followers' configuration names the file that this rule makes, so the
+# extraction runs with that entry empty.
+EXTRACT_VARS_fs_followers = -D extracted=
+
 build/layout/%.extracted.spice: build/layout/%.gds scripts/merge_fingers.py scripts/well_junctions.py cells/%.spice
-	signoff extract signoff/$*.toml $*
+	signoff extract $(EXTRACT_VARS_$*) signoff/$*.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice cells/$*.spice build/layout/$*.merged.spice
 	$(PYTHON) scripts/well_junctions.py build/layout/$*.gds build/layout/$*.merged.spice $@ $(WELL_BIAS_$*)
 

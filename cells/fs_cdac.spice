@@ -583,9 +583,13 @@ XC3_4 TOPP BOT3 cap_cmim w=1.14u l=1.14u
 * bit 1
 XC1_1 TOPP BOT1 cap_cmim w=1.14u l=1.14u
 * fixed, on VREF and VSS during conversion
+* The fixed caps set the span against the follower pair's gain. XCS3P and XCS3N
+* were cut by 26 units when the NMOS followers moved into their own wells and
+* the pair's gain rose by about 4.5%, which keeps about 40 mV of range above
+* full scale.
 XCS1P TOPP FIXRP cap_cmim w=11.32u l=11.32u $ 91 units
 XCS2P TOPP FIXRP cap_cmim w=12.505u l=12.505u $ 111 units
-XCS3P TOPP FIXGP cap_cmim w=15.785u l=15.785u $ 176.5 units
+XCS3P TOPP FIXGP cap_cmim w=14.57u l=14.57u $ 150.5 units
 XCHPA FIXGP MIDGP cap_cmim w=1.14u l=1.14u $ half unit, matches bit 0
 XCHPB MIDGP TOPP cap_cmim w=1.14u l=1.14u
 
@@ -771,7 +775,7 @@ XCH0B MID0 TOPN cap_cmim w=1.14u l=1.14u
 * hold the same instances
 XCS1N TOPN FIXRN cap_cmim w=11.32u l=11.32u $ 91 units
 XCS2N TOPN FIXGN cap_cmim w=12.505u l=12.505u $ 111 units
-XCS3N TOPN FIXGN cap_cmim w=15.785u l=15.785u $ 176.5 units
+XCS3N TOPN FIXGN cap_cmim w=14.57u l=14.57u $ 150.5 units
 XCFN_1 TOPN FIXGN cap_cmim w=1.14u l=1.14u
 XCFN_2 TOPN FIXGN cap_cmim w=1.14u l=1.14u
 XCFN_3 TOPN FIXGN cap_cmim w=1.14u l=1.14u
@@ -945,26 +949,27 @@ XCFN_170 TOPN FIXGN cap_cmim w=1.14u l=1.14u
 XCFN_171 TOPN FIXGN cap_cmim w=1.14u l=1.14u
 
 * level-shift sections
-* Ten strips of 1.155u by 84.63u have the area and the perimeter of one signal section,
-* so CX equals CM at every capacitor corner.
-XCXP_1 TOPP CXBP cap_cmim w=1.155u l=84.63u
-XCXP_2 TOPP CXBP cap_cmim w=1.155u l=84.63u
-XCXP_3 TOPP CXBP cap_cmim w=1.155u l=84.63u
-XCXP_4 TOPP CXBP cap_cmim w=1.155u l=84.63u
-XCXP_5 TOPP CXBP cap_cmim w=1.155u l=84.63u
-XCXP_6 TOPP CXBP cap_cmim w=1.155u l=84.63u
-XCXP_7 TOPP CXBP cap_cmim w=1.155u l=84.63u
-XCXP_8 TOPP CXBP cap_cmim w=1.155u l=84.63u
-XCXP_9 TOPP CXBP cap_cmim w=1.155u l=84.63u
-XCXP_10 TOPP CXBP cap_cmim w=1.155u l=84.63u
-XCXN_1 TOPN CXBN cap_cmim w=1.155u l=84.63u
-XCXN_2 TOPN CXBN cap_cmim w=1.155u l=84.63u
-XCXN_3 TOPN CXBN cap_cmim w=1.155u l=84.63u
-XCXN_4 TOPN CXBN cap_cmim w=1.155u l=84.63u
-XCXN_5 TOPN CXBN cap_cmim w=1.155u l=84.63u
-XCXN_6 TOPN CXBN cap_cmim w=1.155u l=84.63u
-XCXN_7 TOPN CXBN cap_cmim w=1.155u l=84.63u
-XCXN_8 TOPN CXBN cap_cmim w=1.155u l=84.63u
-XCXN_9 TOPN CXBN cap_cmim w=1.155u l=84.63u
-XCXN_10 TOPN CXBN cap_cmim w=1.155u l=84.63u
+* Ten strips of 1.155u by 81.625u match one signal section within 0.04% at every
+* capacitor corner. The strips are at the MIM's minimum width and still have less
+* perimeter than the unit array, so area and perimeter cannot both match.
+XCXP_1 TOPP CXBP cap_cmim w=1.155u l=81.625u
+XCXP_2 TOPP CXBP cap_cmim w=1.155u l=81.625u
+XCXP_3 TOPP CXBP cap_cmim w=1.155u l=81.625u
+XCXP_4 TOPP CXBP cap_cmim w=1.155u l=81.625u
+XCXP_5 TOPP CXBP cap_cmim w=1.155u l=81.625u
+XCXP_6 TOPP CXBP cap_cmim w=1.155u l=81.625u
+XCXP_7 TOPP CXBP cap_cmim w=1.155u l=81.625u
+XCXP_8 TOPP CXBP cap_cmim w=1.155u l=81.625u
+XCXP_9 TOPP CXBP cap_cmim w=1.155u l=81.625u
+XCXP_10 TOPP CXBP cap_cmim w=1.155u l=81.625u
+XCXN_1 TOPN CXBN cap_cmim w=1.155u l=81.625u
+XCXN_2 TOPN CXBN cap_cmim w=1.155u l=81.625u
+XCXN_3 TOPN CXBN cap_cmim w=1.155u l=81.625u
+XCXN_4 TOPN CXBN cap_cmim w=1.155u l=81.625u
+XCXN_5 TOPN CXBN cap_cmim w=1.155u l=81.625u
+XCXN_6 TOPN CXBN cap_cmim w=1.155u l=81.625u
+XCXN_7 TOPN CXBN cap_cmim w=1.155u l=81.625u
+XCXN_8 TOPN CXBN cap_cmim w=1.155u l=81.625u
+XCXN_9 TOPN CXBN cap_cmim w=1.155u l=81.625u
+XCXN_10 TOPN CXBN cap_cmim w=1.155u l=81.625u
 .ends fs_cdac
