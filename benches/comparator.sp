@@ -42,7 +42,7 @@ rxn chokexn xmain.xn {chokeres}
 rp chokep xmain.p {chokeres}
 rq chokeq xmain.q {chokeres}
 
-* swap comparator driving the swap switches
+* swap comparator behind its input switches, driving the swap switches
 vcks cks0 0 pulse(0 {vdd*swapon} {tstart} 100p 100p 7.7n {period})
 rcks cks0 cks 200
 vspl sp0 0 {scm+slevel/2}
@@ -51,7 +51,8 @@ vsnl sn0 0 {scm-slevel/2}
 vsns sn1 sn0 pulse({sstep/2} {-sstep/2} {tstart+period/2} 100p 100p {period-100p} {2*period})
 rsp sp1 vinp 5k
 rsn sn1 vinn 5k
-xswap vinp vinn cks swapp swp vdds 0 fs_strongarm
+xswapiso vinp vinn cks sinp sinn vdds 0 fs_swapiso
+xswap sinp sinn cks swapp swp vdds 0 fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 vtrk trk0 0 {vdd}
 rtrk trk0 trk 200

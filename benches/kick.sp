@@ -153,7 +153,8 @@ rdac0b dac0_source dac0b 200
 * front end A
 xirefa ibna ibpa vcma vcmta vrefa vdd vss fs_iref
 xcmsensea vinpa vinna cmsa vss fs_cmsense
-xswapcmpa vinpa vinna cksa swpba swpa vdd vss fs_strongarm
+xswapisoa vinpa vinna cksa sinpa sinna vdd vss fs_swapiso
+xswapcmpa sinpa sinna cksa swpba swpa vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xswapa vinpa vinna cmsa gna gpa swpa trka short vdd vss fs_swap
 xfollowa gna gpa cmsa fna fpa rna rpa ibna ibpa vdd vss fs_followers
@@ -174,12 +175,18 @@ cw_cmpa cmpa vss 5f
 cw_cksa cksa vss 10f
 cw_trka trka vss 30f
 cw_smpa smpa vss 20f
+cw_sinpa sinpa vss 5f
+cw_sinna sinna vss 5f
+* The input switch controls start from their idle state, which the operating
+* point at slow and cold did not find alone.
+.nodeset v(xswapisoa.dly1)={vdd} v(xswapisoa.dly2)=0 v(xswapisoa.dly3)={vdd} v(xswapisoa.late)=0 v(xswapisoa.pass)={vdd} v(xswapisoa.passb)=0
 .nodeset v(vcma)=0.6 v(vcmta)=0.7 v(cmsa)=0.6 v(swpba)={vdd} v(swpa)=0 v(cmpa)=0 v(cmpba)={vdd}
 
 * front end B
 xirefb ibnb ibpb vcmb vcmtb vrefb vdd vss fs_iref
 xcmsenseb vinpb vinnb cmsb vss fs_cmsense
-xswapcmpb vinpb vinnb cksb swpbb swpb vdd vss fs_strongarm
+xswapisob vinpb vinnb cksb sinpb sinnb vdd vss fs_swapiso
+xswapcmpb sinpb sinnb cksb swpbb swpb vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xswapb vinpb vinnb cmsb gnb gpb swpb trkb short vdd vss fs_swap
 xfollowb gnb gpb cmsb fnb fpb rnb rpb ibnb ibpb vdd vss fs_followers
@@ -200,6 +207,9 @@ cw_cmpb cmpb vss 5f
 cw_cksb cksb vss 10f
 cw_trkb trkb vss 30f
 cw_smpb smpb vss 20f
+cw_sinpb sinpb vss 5f
+cw_sinnb sinnb vss 5f
+.nodeset v(xswapisob.dly1)={vdd} v(xswapisob.dly2)=0 v(xswapisob.dly3)={vdd} v(xswapisob.late)=0 v(xswapisob.pass)={vdd} v(xswapisob.passb)=0
 .nodeset v(vcmb)=0.6 v(vcmtb)=0.7 v(cmsb)=0.6 v(swpbb)={vdd} v(swpb)=0 v(cmpb)=0 v(cmpbb)={vdd}
 
 .control

@@ -38,14 +38,15 @@ rxn chokexn xmain.xn {chokeres}
 rp chokep xmain.p {chokeres}
 rq chokeq xmain.q {chokeres}
 
-* swap comparator behind the 5 kOhm sources
+* swap comparator with its input switches behind the 5 kOhm sources
 vcks cks0 0 pulse(0 {vdd*swapon} 2n 100p 100p 7.7n 15.625n)
 rcks cks0 cks 200
 vsp sp0 0 {scm+slevel/2}
 vsn sn0 0 {scm-slevel/2}
 rsp sp0 vinp 5k
 rsn sn0 vinn 5k
-xswap vinp vinn cks swapp swp vdds 0 fs_strongarm
+xswapiso vinp vinn cks sinp sinn vdds 0 fs_swapiso
+xswap sinp sinn cks swapp swp vdds 0 fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xgaten vinp 0 cap_cmim w=5.2u l=5.2u
 xgatep vinn 0 cap_cmim w=5.2u l=5.2u

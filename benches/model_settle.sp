@@ -70,7 +70,8 @@ rdac0 dac0_source dac0 200
 
 * front end and CDAC
 xiref ibn ibp vcm vcmt vref vdd vss fs_iref
-xswapcmp vinp vinn cks swpb swp vdd vss fs_strongarm
+xswapiso vinp vinn cks sinp sinn vdd vss fs_swapiso
+xswapcmp sinp sinn cks swpb swp vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xcmsense vinp vinn cms vss fs_cmsense
 xswap vinp vinn cms gn gp swp trk short vdd vss fs_swap
@@ -88,6 +89,8 @@ cw_rp rp vss 40f
 cw_topp topp vss 15f
 cw_topn topn vss 15f
 cw_vcmt vcmt vss 30f
+cw_sinp sinp vss 5f
+cw_sinn sinn vss 5f
 cw_swp swp vss 10f
 cw_cks cks vss 10f
 cw_trk trk vss 30f

@@ -80,7 +80,8 @@ rdac0b dac0b_source dac0b 200
 
 * case front end
 xirefa ibna ibpa vcma vcmta vref vdd vss fs_iref
-xswapcmpa vinpa vinna cks swpba swpa vdd vss fs_strongarm
+xswapisoa vinpa vinna cks sinpa sinna vdd vss fs_swapiso
+xswapcmpa sinpa sinna cks swpba swpa vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xcmsensea vinpa vinna cmsa vss fs_cmsense
 xswapa vinpa vinna cmsa gna gpa swpa trk short vdd vss fs_swap
@@ -96,10 +97,13 @@ cw_rpa rpa vss 40f
 cw_toppa toppa vss 15f
 cw_topna topna vss 15f
 cw_vcmta vcmta vss 30f
+cw_sinpa sinpa vss 5f
+cw_sinna sinna vss 5f
 
 * reference front end
 xirefb ibnb ibpb vcmb vcmtb vref vdd vss fs_iref
-xswapcmpb vinpb vinnb cks swpbb swpb vdd vss fs_strongarm
+xswapisob vinpb vinnb cks sinpb sinnb vdd vss fs_swapiso
+xswapcmpb sinpb sinnb cks swpbb swpb vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xcmsenseb vinpb vinnb cmsb vss fs_cmsense
 xswapb vinpb vinnb cmsb gnb gpb swpb trk short vdd vss fs_swap
@@ -115,6 +119,8 @@ cw_rpb rpb vss 40f
 cw_toppb toppb vss 15f
 cw_topnb topnb vss 15f
 cw_vcmtb vcmtb vss 30f
+cw_sinpb sinpb vss 5f
+cw_sinnb sinnb vss 5f
 
 * The divider taps find their operating point more reliably from their nominal values.
 .nodeset v(vcma)=0.6 v(vcmb)=0.6 v(vcmta)=0.7 v(vcmtb)=0.7 v(cmsa)=0.6 v(cmsb)=0.6

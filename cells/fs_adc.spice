@@ -10,8 +10,12 @@ xcmsense VINP VINN CMS VSS fs_cmsense
 
 * swap decision and routing
 * The swap comparator only needs the sign, so its pair is a third of the main one,
-* which still holds its offset sigma near 2 mV at 0.6 V.
-xswapcmp VINP VINN CKS SWPB SWP VDD VSS fs_strongarm
+* which still holds its offset sigma near 2 mV at 0.6 V. Its gates leave the
+* inputs about 3 ns into each strobe, because the last strobe is held high past
+* the sampling edge and its pair drains would otherwise pull on the 5 kOhm inputs
+* until then.
+xswapiso VINP VINN CKS SINP SINN VDD VSS fs_swapiso
+xswapcmp SINP SINN CKS SWPB SWP VDD VSS fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xswap VINP VINN CMS GN GP SWP TRK SHORT VDD VSS fs_swap
 
@@ -37,6 +41,8 @@ cw_topn TOPN VSS 15f
 cw_vcm VCM VSS 20f
 cw_cms CMS VSS 20f
 cw_vcmt VCMT VSS 30f
+cw_sinp SINP VSS 5f
+cw_sinn SINN VSS 5f
 cw_swp SWP VSS 10f
 cw_cmp CMP VSS 5f
 cw_cks CKS VSS 10f
