@@ -26,9 +26,8 @@ xinvn passb pass VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * series switches
 * Equal NMOS and PMOS widths, so their channel charges at opening largely cancel
-* at 0.6 V. 3u each gives about 10 kOhm at 0.6 V, 1.14 V and 0 C, which brings
-* the comparator gates back within 0.2 mV of a 40 mV reset kick in the 7.8 ns
-* before the next strobe.
+* near 0.6 V. 3u each gives about 10 kOhm at 0.6 V, 1.14 V and 0 C, where the
+* comparator gates then follow the inputs with a time constant near 0.4 ns.
 xsw1n VINP pass INP VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xsw1p VINP passb INP VDD sg13_lv_pmos w=3u l=0.13u ng=1
 xsw2n VINN pass INN VSS sg13_lv_nmos w=3u l=0.13u ng=1
