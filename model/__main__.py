@@ -60,8 +60,9 @@ def block_parameters(parameters):
     for level, delay in zip(front.delay_levels, front.delays_s):
         show(f"track_delay_ns_{level:g}v".replace(".", "p").replace("-", "neg"), 1e9 * delay,
              "5 kOhm, swap switch and follower gates, 0.5 to 2 MHz, routing straight")
-    for volts, excess in zip(settle.levels[1:], settle.excess[1:]):
-        show(f"swap_kick_mv_{volts:g}v".replace(".", "p"), 1e3 * excess, "sampled less static magnitude")
+    for volts, excess in zip(settle.levels, settle.excess):
+        show(f"sampled_excess_mv_{volts:g}v".replace(".", "p"), 1e3 * excess,
+             "kick run, strobed front end less static magnitude")
     show("step_residue_mv", 1e3 * settle.step_residue, "+0.8 V to -0.8 V step")
     show("flip_residue_fraction", settle.flip_fraction, "of the 2|VD| move, 83 mV flip at the last strobe")
     for level, offset in zip((0.55, 0.72), comparators.main_offset_v):

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import dc, kick
+from measure.logfile import MeasureError
+
 BOLTZMANN = 1.380649e-23
 
 # MIM density of the kit at the typical corner, and its sidewall term
@@ -29,7 +32,7 @@ CDAC_FRAMES = (
 )
 
 # model_settle.sp: the sampling edge of each frame and, for the late flip, the
-# settled value 150 ns later
+# settled value 150 ns later. The step's frame before it is the last level.
 SETTLE_LEVELS = ((0.05, 135e-9), (0.35, 322.5e-9), (0.7, 510e-9), (0.8, 697.5e-9))
 SETTLE_STEP = (-0.8, 885e-9)
 SETTLE_FLIP = (0.083, 1072.5e-9, 1222.5e-9)
@@ -248,17 +251,37 @@ class Settle:
     """Sampled magnitude against the static transfer, and the settling residues."""
 
     levels: np.ndarray  # input magnitude
-    excess: np.ndarray  # sampled less static magnitude, from the swap strobes
+    excess: np.ndarray  # sampled less static magnitude, with the converter's swap strobes
     step_residue: float  # full-scale step, magnitude volts
     flip_fraction: float  # residue of a late flip over the flip's size
 
 
+KICK_LEVELS_MIN = 8
+
+
+def kick_excess(folder, front):
+    """(levels, excess) of the kick run's strobed front end against the static transfer.
+
+    The run's levels are not the dc bench's inputs, so the agreement at those
+    inputs does not rest on them. Levels of either sign are taken by magnitude,
+    and two at one magnitude are averaged.
+    """
+    try:
+        points = kick.samples(dc.read_table(Path(folder) / "kick.txt"))
+    except MeasureError as error:
+        raise ModelError(f"kick run: {error}") from None
+    found = {}
+    for level, strobed, _ in points:
+        found.setdefault(round(abs(level), 6), []).append(strobed - float(front.transfer(abs(level))))
+    if len(found) < KICK_LEVELS_MIN:
+        raise ModelError(f"kick run: {len(found)} levels, not {KICK_LEVELS_MIN} or more")
+    levels = np.array(sorted(found))
+    return levels, np.array([float(np.mean(found[level])) for level in levels])
+
+
 def settle_from_run(folder, front):
     table = read_table(Path(folder) / "model_settle.txt")
-    levels, excess = [0.0], [0.0]
-    for volts, moment in SETTLE_LEVELS:
-        levels.append(volts)
-        excess.append(at(table, "magnitude", moment) - float(front.transfer(volts)))
+    levels, excess = kick_excess(folder, front)
     volts, edge = SETTLE_STEP
     step_residue = at(table, "magnitude", edge) - at(table, "magnitude", SETTLE_LEVELS[-1][1])
     volts, edge, settled = SETTLE_FLIP
@@ -266,7 +289,7 @@ def settle_from_run(folder, front):
     if final <= 0.5 * float(front.transfer(volts)):
         raise ModelError(f"the flip frame settled at {final * 1e3:.1f} mV, so the routing did not flip")
     flip_fraction = (at(table, "magnitude", edge) - final) / (2 * final)
-    return Settle(np.array(levels), np.array(excess), step_residue, flip_fraction)
+    return Settle(levels, excess, step_residue, flip_fraction)
 
 
 @dataclass

@@ -4,7 +4,7 @@ import pytest
 from model import converter, measures
 from model.__main__ import main as model_main
 from model.blocks import (Cdac, CdacRun, Comparators, Front, ModelError, Parameters, crossings, echoed, front_from_run,
-                          read_table, track_delays)
+                          kick_excess, read_table, track_delays)
 
 SAMPLES = 4096
 TONE_BIN = 2047
@@ -230,3 +230,47 @@ def test_either_mode_fails_outside_a_signoff_run(arguments, monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_CAP", "SIGNOFF_TEMP", "SIGNOFF_SEED"):
         monkeypatch.delenv(name, raising=False)
     assert model_main(arguments) == 1
+
+
+# kick run
+
+def kick_table(path, levels, strobed_extra):
+    """A kick.txt with one sampling edge a level: SMP falls at 100 ns into each
+    200 ns frame, magnitude A is 0.9 x |level| plus its extra and B is 0.9 x |level|."""
+    rows = []
+    for frame, (level, extra) in enumerate(zip(levels, strobed_extra)):
+        start = 200e-9 * frame
+        for moment, smp in ((start + 1e-9, 1.2), (start + 99.9e-9, 1.2), (start + 100.1e-9, 0.0), (start + 199e-9, 0.0)):
+            a = 0.9 * abs(level) + extra
+            b = 0.9 * abs(level)
+            rows.append(f"{moment:.6e} {level} {smp} {a} {b} 0.6 0.6 0.6 0.6\n")
+    path.write_text("time v(vd) v(smpa) magnitude_a magnitude_b v(vinpa) v(vinna) v(vinpb) v(vinnb)\n" + "".join(rows))
+
+
+def linear_front():
+    inputs = np.arange(-0.2, 0.8501, 0.01)
+    return Front(inputs, 0.9 * inputs, np.array([0.1, 0.4, 0.7]), np.array([5e-9, 5e-9, 5e-9]))
+
+
+def test_kick_excess_is_sampled_less_static(tmp_path):
+    levels = [0.1, 0.2, 0.3, 0.45, 0.55, 0.6, 0.65, 0.78, -0.6]
+    extra = [0.0, 0.0, 0.0, 1e-3, 2e-3, 3e-3, 1e-3, 0.0, 1e-3]
+    kick_table(tmp_path / "kick.txt", levels, extra)
+    found, excess = kick_excess(tmp_path, linear_front())
+    assert list(found) == pytest.approx([0.1, 0.2, 0.3, 0.45, 0.55, 0.6, 0.65, 0.78])
+    # +0.6 V and -0.6 V are averaged
+    assert excess * 1e3 == pytest.approx([0, 0, 0, 1, 2, 2, 1, 0], abs=1e-6)
+
+
+def test_kick_run_with_too_few_levels_fails(tmp_path):
+    kick_table(tmp_path / "kick.txt", [0.1, 0.2, 0.3, 0.45, 0.55, 0.6, 0.65], [0.0] * 7)
+    with pytest.raises(ModelError):
+        kick_excess(tmp_path, linear_front())
+
+
+def test_missing_or_garbled_kick_run_fails(tmp_path):
+    with pytest.raises(ModelError):
+        kick_excess(tmp_path, linear_front())
+    (tmp_path / "kick.txt").write_text("time v(vd) v(smpa) magnitude_a magnitude_b\n0 0.1 1.2 x 0.09\n")
+    with pytest.raises(ModelError):
+        kick_excess(tmp_path, linear_front())
