@@ -217,14 +217,21 @@ module fs_sar #(
   end
 
   // offset estimate, in quarter LSB
+  // The DAC word counts half LSBs, so the estimate is 2 * total / OFFSET_FRAMES,
+  // rounded. A bench build may take fewer frames, a power of two.
+  localparam int OffsetShift = OFFSET_FRAMES > 1 ? $clog2(OFFSET_FRAMES) : 0;
+  logic [13:0] offset_total;
+
+  assign offset_total = frames_left == 4'(OFFSET_FRAMES - 1) ? 14'(dac) : 14'(offset_sum) + 14'(dac);
+
   always_ff @(posedge offset_clk or negedge rst_n) begin
     if (!rst_n) begin
       offset_sum <= '0;
       offset_quarters <= '0;
     end else begin
-      if (frames_left == 4'(OFFSET_FRAMES - 1)) offset_sum <= 13'(dac);
-      else offset_sum <= offset_sum + 13'(dac);
-      if (frames_left == 0) offset_quarters <= 12'((14'(offset_sum) + 14'(dac) + 14'd2) >> 2);
+      offset_sum <= offset_total[12:0];
+      if (frames_left == 0)
+        offset_quarters <= 12'(((15'(offset_total) << 1) + 15'(OFFSET_FRAMES / 2)) >> OffsetShift);
     end
   end
 
