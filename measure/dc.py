@@ -70,6 +70,12 @@ def twos_complement(bits):
     return value - (1 << len(bits)) if bits[0] else value
 
 
+def crossing(times, values, index, threshold):
+    """Fraction of the step from index - 1 to index at which values cross threshold."""
+    before, after = values[index - 1], values[index]
+    return (before - threshold) / (before - after)
+
+
 def conversions(table):
     """[(input volts, code)] in the order converted."""
     return [(volts, code) for volts, code, _ in frames(table)]
@@ -77,6 +83,12 @@ def conversions(table):
 
 def frames(table):
     """[(input volts, code, (VCMT, top-plate common mode) at the last strobe)]."""
+    return [(volts, code, levels) for _, volts, code, levels in sampled_frames(table)]
+
+
+def sampled_frames(table):
+    """[(sampling instant, input volts at that instant, code, (VCMT, top-plate common
+    mode) at the last strobe)], the instant interpolated between the table's points."""
     times = column(table, "time")
     vcmt = column(table, "vcmt")
     top_cm = column(table, "top_cm")
@@ -96,8 +108,12 @@ def frames(table):
             raise MeasureError(f"no sampling edge before the conversion at {times[edge]:.4g} s")
         read = index_at(times, times[edge] + READ_DELAY_S)
         code = twos_complement([int(bit[read] >= threshold) for bit in bits])
-        strobe_index = index_at(times, times[before[-1]] + LAST_STROBE_S)
-        found.append((applied[before[-1]], code, (vcmt[strobe_index], top_cm[strobe_index])))
+        index = before[-1]
+        fraction = crossing(times, strobe, index, threshold)
+        instant = times[index - 1] + fraction * (times[index] - times[index - 1])
+        volts = applied[index - 1] + fraction * (applied[index] - applied[index - 1])
+        strobe_index = index_at(times, times[index] + LAST_STROBE_S)
+        found.append((instant, volts, code, (vcmt[strobe_index], top_cm[strobe_index])))
     if not found:
         raise MeasureError("DVALID never rose")
     return found
