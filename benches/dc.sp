@@ -35,8 +35,15 @@ rminus vinn_source vinn 5k
 * The divider taps find their operating point more reliably from their nominal values.
 .nodeset v(vcm)=0.6 v(xadc.vcmt)=0.7 v(xadc.cms)={cm}
 * Both comparator latches start from a definite state, since a balanced
-* latch can stop the operating point under mismatch.
-.nodeset v(cmp)=0 v(xadc.cmpb)={vdd} v(xadc.swpb)=0 v(swp)={vdd}
+* latch can stop the operating point under mismatch. They are held with .ic,
+* because with a nodeset the main latch still came out balanced at ff_hot once
+* gmin stepping had started.
+* Before the first frame SMP and TRK are low, so the top plates and the
+* half-unit midpoints float on leakage alone. They are held at VCMT's nominal
+* level, or gmin and source stepping fail at ff_hot under mismatch and ngspice
+* falls back to a transient operating point.
+.ic v(cmp)=0 v(xadc.cmpb)={vdd} v(xadc.swpb)=0 v(swp)={vdd}
+.ic v(xadc.topp)={vref*7/12} v(xadc.topn)={vref*7/12} v(xadc.xcdac.mid0)={vref*7/12} v(xadc.xcdac.midgp)={vref*7/12}
 
 xadc vinp vinn vref trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 swp cmp vcm vdd vss fs_adc
 
