@@ -3,7 +3,7 @@ PYTHON ?= python3
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG = signoff/fagus_swap.toml
 
-.PHONY: all rtl synth layout dc flow plots test measure-tests signoff comparator crossings modes clean
+.PHONY: all rtl synth layout dc flow plots test measure-tests signoff comparator crossings modes tone sweep clean
 
 all: rtl synth layout
 
@@ -95,6 +95,18 @@ crossings: all
 modes: all
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --at cm=0.58,0.62 --out build/sweeps/common_mode
 	signoff sim $(CONFIG) hold ramp --corner tt --samples 0 --out build/sweeps/modes
+
+# the tone bench at every corner, and a slow tone as a fine static sweep of the
+# transfer; TONE_JOBS chunks run side by side
+TONE_JOBS ?= 4
+
+tone: all
+	TONE_JOBS=$(TONE_JOBS) signoff sim $(CONFIG) tone --corner tt,ss_cold,ff_hot -j 1 --out build/sweeps/tone
+	grep -h "_db = " build/sweeps/tone/spec/tone/*/command.log
+
+sweep: all
+	TONE_JOBS=$(TONE_JOBS) signoff sim $(CONFIG) tone --corner ss_cold,tt --at tone_bin=3 -j 1 --out build/sweeps/sweep
+	grep -h "_db = " build/sweeps/sweep/spec/tone/*/command.log
 
 clean:
 	rm -rf build

@@ -1,15 +1,18 @@
 """Converter model of one corner: block parameters, a near-Nyquist tone, the DC inputs and linearity.
 
 With the argument "blocks" it reads no whole-converter run and gives no agreement figure.
+With "tone" it converts the tone bench's sampling instants and compares the SNDR
+and SFDR with the transistors' codes.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import dc
+from measure import dc, tone
 from measure.logfile import MeasureError
 from model import converter, measures
 from model.blocks import ModelError, parameters_from_runs
@@ -84,9 +87,60 @@ def block_parameters(parameters):
         show(f"threshold_fit_lsb_{word / 2:.1f}".replace(".", "p"), error, f"at {magnitude:.3f} V")
 
 
+def tone_bench(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m model tone")
+    for name, kind in (("bin", int), ("samples", int), ("chunks", int), ("phase", float), ("dbfs", float)):
+        parser.add_argument(f"--{name}", type=kind, required=True)
+    options = parser.parse_args(arguments)
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        signal = tone.Tone(options.bin, options.samples, options.chunks, options.phase, options.dbfs)
+        record = tone.read_record(folder, signal)
+        parameters = parameters_from_runs(folder, environment("SIGNOFF_NETLIST"), environment("SIGNOFF_CAP"),
+                                          float(environment("SIGNOFF_TEMP")))
+        block_parameters(parameters)
+
+        model_codes = converter.tone_at(parameters, record.instants, signal.level, record.after_offset)
+        nominal = 1 / measures.NOMINAL_LSB_V
+        gain, delay = tone.check_fit(signal, record.instants, record.codes, nominal, "transistors")
+        model_gain, model_delay = tone.check_fit(signal, record.instants, model_codes, nominal, "model")
+        sndr, sfdr = measures.sndr_sfdr(record.codes, signal.bin)
+        model_sndr, model_sfdr = measures.sndr_sfdr(model_codes, signal.bin)
+
+        table = folder / "tone_record.txt"
+        table.write_text("sample instant_s input_v transistor_code model_code\n" + "".join(
+            f"{index} {instant:.12e} {volts:.6f} {code} {model}\n" for index, (instant, volts, code, model)
+            in enumerate(zip(record.instants, record.inputs, record.codes, model_codes))))
+        print(f"record table: {table}")
+
+        difference = model_codes - record.codes
+        about = (f"{signal.samples} samples in {signal.chunks} chunks, bin {signal.bin}, {signal.dbfs:g} dBFS,"
+                 f" {signal.frequency / 1e3:.2f} kHz, noiseless")
+        print("figures")
+        show("sndr_db", sndr, "transistors, " + about)
+        show("sfdr_db", sfdr, "transistors")
+        show("model_sndr_db", model_sndr, "model at the same instants")
+        show("model_sfdr_db", model_sfdr)
+        show("sndr_gap_db", abs(model_sndr - sndr), "model less transistors, either way")
+        show("sfdr_gap_db", model_sfdr - sfdr, "model less transistors, reported")
+        show("code_difference_rms_lsb", float(np.sqrt(np.mean(difference ** 2))), "model less transistors")
+        show("code_difference_max_lsb", float(np.max(np.abs(difference))))
+        show("gain_error_pct", 100 * (gain / nominal - 1), "sine fit to the transistor codes, against 1.85 mV")
+        show("model_gain_error_pct", 100 * (model_gain / nominal - 1))
+        show("delay_ns", 1e9 * delay, "of the transistor codes behind the tone at the sampling edges")
+        show("model_delay_ns", 1e9 * model_delay)
+    except (ModelError, MeasureError, ValueError) as problem:
+        print(f"tone bench failed: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(arguments):
+    if arguments[:1] == ["tone"]:
+        return tone_bench(arguments[1:])
     if arguments not in ([], ["blocks"]):
-        print("usage: python3 -m model [blocks]", file=sys.stderr)
+        print("usage: python3 -m model [blocks | tone --bin N --samples N --chunks N --phase RAD --dbfs DB]",
+              file=sys.stderr)
         return 2
     with_transistors = not arguments
     try:

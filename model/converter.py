@@ -103,11 +103,16 @@ def offset_estimate(parameters, noise):
     return offset_quarters(search(parameters, magnitudes, noise))
 
 
-def convert(parameters, before, at_edge, previous, noise):
+def convert(parameters, before, at_edge, previous, noise, held=None):
+    """held: input at the sampling edge of each sample's previous frame, by default
+    the sample before it (and none before the first)."""
+    at_edge = np.asarray(at_edge, float)
     quarters = offset_estimate(parameters, noise)
-    magnitudes, swaps = sampled(parameters, np.asarray(before, float), np.asarray(at_edge, float), np.asarray(previous, float), noise)
+    magnitudes, swaps = sampled(parameters, np.asarray(before, float), at_edge, np.asarray(previous, float), noise)
     if parameters.settle.step_residue:
-        steps = np.abs(np.diff(np.asarray(at_edge, float), prepend=at_edge[0]))
+        if held is None:
+            held = np.concatenate((at_edge[:1], at_edge[:-1]))
+        steps = np.abs(at_edge - np.asarray(held, float))
         magnitudes = magnitudes + parameters.settle.step_residue * steps / FULL_SCALE_STEP_V
     return correct(search(parameters, magnitudes, noise), swaps, quarters)
 
@@ -131,3 +136,19 @@ def tone(parameters, samples, cycles, amplitude, phase, seed):
 
     noise = Noise(np.random.default_rng(seed))
     return convert(parameters, level(SWAP_LEAD_S), level(0.0), level(2 * SWAP_LEAD_S), noise)
+
+
+def tone_at(parameters, instants, level, after_offset):
+    """A tone converted at given sampling instants, noiseless.
+
+    level(moments) gives the differential input at the source. A sample marked in
+    after_offset follows an offset frame, in which the follower gates sat at the
+    input common mode, so its frame starts from zero input.
+    """
+    moments = np.asarray(instants, float) - parameters.front.delay_s
+    at_edge = level(moments)
+    after_offset = np.asarray(after_offset, bool)
+    if after_offset.shape != at_edge.shape or not after_offset[0]:
+        raise ValueError("the first sample must follow an offset frame")
+    held = np.where(after_offset, 0.0, np.concatenate(([0.0], at_edge[:-1])))
+    return convert(parameters, level(moments - SWAP_LEAD_S), at_edge, level(moments - 2 * SWAP_LEAD_S), Noise(), held)

@@ -1,0 +1,75 @@
+fagus-swap tone: whole converter, offset frames, then one chunk of a coherent tone record
+
+.include ../cells/fs_adc.spice
+.param vdd=1.2 vref=1.2 cm=0.6
+
+* tone and chunk
+* The bench sets these again for each chunk. Chunk k converts global samples
+* k*n to k*n+n-1 of one record, so its tone runs k*n frames ahead.
+.param chunk=0 chunk_samples=8 tone_bin=29 tone_samples=64 tone_phase=0.613 tone_dbfs=-1
+.param frame=500n tone_amplitude={0.8*pwr(10, tone_dbfs/20)} tone_frequency={tone_bin/(tone_samples*frame)}
+.param tone_lead={chunk*chunk_samples*frame}
+.csparam stop_time={(8+chunk_samples)*frame}
+
+* supplies, reference through its source impedance
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference vref_source 0 {vref}
+rreference vref_source vref 2
+
+* 64 MHz clock, reset released before the first edge
+vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 7.7125n 15.625n)
+rclock clock_source clock 100
+* Reset falls after the operating point, so the logic sees its edge.
+vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
+rreset reset_source reset_n 100
+vcal cal 0 0
+
+* The logic is built without the discarded frames, so frames 0 to 7 are the
+* offset frames and frame 8 + j converts the chunk's sample j at its SMP edge.
+bdiff vd 0 v={tone_amplitude}*sin({2*pi*tone_frequency}*(time+{tone_lead})+{tone_phase})
+bplus vinp_source 0 v={cm}+v(vd)/2
+bminus vinn_source 0 v={cm}-v(vd)/2
+rplus vinp_source vinp 5k
+rminus vinn_source vinn 5k
+
+* converter
+* The divider taps find their operating point more reliably from their nominal values.
+.nodeset v(vcm)=0.6 v(xadc.vcmt)=0.7 v(xadc.cms)={cm}
+* Both comparator latches start from a definite state, since a balanced
+* latch can stop the operating point under mismatch. They are held with .ic,
+* because with a nodeset the main latch still came out balanced at ff_hot once
+* gmin stepping had started.
+* Before the first frame SMP and TRK are low, so the top plates and the
+* half-unit midpoints float on leakage alone. They are held at VCMT's nominal
+* level, or gmin and source stepping fail at ff_hot under mismatch and ngspice
+* falls back to a transient operating point.
+.ic v(cmp)=0 v(xadc.cmpb)={vdd} v(xadc.swpb)=0 v(swp)={vdd}
+.ic v(xadc.topp)={vref*7/12} v(xadc.topn)={vref*7/12} v(xadc.xcdac.mid0)={vref*7/12} v(xadc.xcdac.midgp)={vref*7/12}
+
+xadc vinp vinn vref trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 swp cmp vcm vdd vss fs_adc
+
+* conversion control
+aread [clock reset_n cal swp cmp] [dclock dreset_n dcal dswp dcmp] reader
+.model reader adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+acontrol [dclock dreset_n dcal dswp dcmp] [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
++ do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] null control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fs_sar_settled.vvp"] delay=100p
+adrive [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] driver
+.model driver dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+aoutput [do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] driver
+
+* At the dc bench's reltol=1e-3 a moving input stopped runs at slow and cold
+* with the timestep too small, at a main comparator strobe in an offset frame.
+.options reltol=3e-4 klu
+
+.control
+save vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xadc.vcmt xadc.topp xadc.topn
+tran 0.5n $&stop_time 0 2n
+let top_cm = (v(xadc.topp) + v(xadc.topn)) / 2
+let vcmt = v(xadc.vcmt)
+set wr_singlescale
+set wr_vecnames
+wrdata tone_codes.txt vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vcmt top_cm
+.endc
+.end
