@@ -9,8 +9,8 @@ all: rtl synth layout
 
 # conversion control for d_cosim: as built, without the discarded frames for
 # benches that start from a settled operating point, and starting with a normal
-# frame for the power bench
-rtl: build/rtl/fs_sar.vvp build/rtl/fs_sar_settled.vvp build/rtl/fs_sar_normal.vvp
+# frame for the power bench, and with two offset frames for the tone bench
+rtl: build/rtl/fs_sar.vvp build/rtl/fs_sar_settled.vvp build/rtl/fs_sar_normal.vvp build/rtl/fs_sar_tone.vvp
 
 build/rtl/fs_sar.vvp: rtl/fs_sar.sv
 	mkdir -p build/rtl
@@ -19,6 +19,10 @@ build/rtl/fs_sar.vvp: rtl/fs_sar.sv
 build/rtl/fs_sar_settled.vvp: rtl/fs_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -P fs_sar.DISCARD_FRAMES=0 -o $@ $<
+
+build/rtl/fs_sar_tone.vvp: rtl/fs_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -P fs_sar.DISCARD_FRAMES=0 -P fs_sar.OFFSET_FRAMES=2 -o $@ $<
 
 build/rtl/fs_sar_normal.vvp: rtl/fs_sar.sv
 	mkdir -p build/rtl

@@ -9,7 +9,7 @@ fagus-swap tone: whole converter, offset frames, then one chunk of a coherent to
 .param chunk=0 chunk_samples=8 tone_bin=29 tone_samples=64 tone_phase=0.613 tone_dbfs=-1
 .param frame=500n tone_amplitude={0.8*pwr(10, tone_dbfs/20)} tone_frequency={tone_bin/(tone_samples*frame)}
 .param tone_lead={chunk*chunk_samples*frame}
-.csparam stop_time={(8+chunk_samples)*frame}
+.csparam stop_time={(2+chunk_samples)*frame}
 
 * supplies, reference through its source impedance
 vsupply vdd 0 {vdd}
@@ -25,8 +25,9 @@ vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
 rreset reset_source reset_n 100
 vcal cal 0 0
 
-* The logic is built without the discarded frames, so frames 0 to 7 are the
-* offset frames and frame 8 + j converts the chunk's sample j at its SMP edge.
+* The logic is built without the discarded frames and with two offset frames,
+* frames 0 and 1, which are alike in a noiseless run and give the product's
+* estimate. Frame 2 + j converts the chunk's sample j at its SMP edge.
 bdiff vd 0 v={tone_amplitude}*sin({2*pi*tone_frequency}*(time+{tone_lead})+{tone_phase})
 bplus vinp_source 0 v={cm}+v(vd)/2
 bminus vinn_source 0 v={cm}-v(vd)/2
@@ -54,7 +55,7 @@ aread [clock reset_n cal swp cmp] [dclock dreset_n dcal dswp dcmp] reader
 .model reader adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 acontrol [dclock dreset_n dcal dswp dcmp] [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
 + do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] null control
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fs_sar_settled.vvp"] delay=100p
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fs_sar_tone.vvp"] delay=100p
 adrive [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] driver
 .model driver dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 aoutput [do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] driver

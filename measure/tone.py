@@ -10,7 +10,7 @@ from measure.logfile import MeasureError
 
 FULL_SCALE_V = 0.8
 FRAME_S = 500e-9
-OFFSET_FRAMES = 8
+OFFSET_FRAMES = 2
 
 # Every sampling edge of a chunk must sit this close to its place on the
 # 500 ns grid, and the input there this close to the tone.

@@ -139,11 +139,12 @@ def test_garbled_chunk_fails(tmp_path):
     write_chunks(tmp_path, BENCH)
     path = tmp_path / "tone_2_codes.txt"
     lines = path.read_text().split("\n")
-    lines[1200] = " ".join(lines[1200].split()[:-1])
+    middle = len(lines) // 2
+    lines[middle] = " ".join(lines[middle].split()[:-1])
     path.write_text("\n".join(lines))
     with pytest.raises(MeasureError):
         tone.read_record(tmp_path, BENCH)
-    lines[1200] = lines[1200] + " x"
+    lines[middle] = lines[middle] + " x"
     path.write_text("\n".join(lines))
     with pytest.raises(MeasureError):
         tone.read_record(tmp_path, BENCH)
