@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import dc, tone
+from measure import dc, kick, tone
 from measure.logfile import MeasureError
 from model import converter, measures
 from model.blocks import ModelError, parameters_from_runs
@@ -51,6 +51,15 @@ def transistor_codes(folder):
 
 def show(name, value, note=""):
     print(f"{name} = {value:.6g}" + (f"  ({note})" if note else ""))
+
+
+def swap_kick_lsb(folder):
+    """Largest excess of the kick run, input-referred, as its own bench reports it."""
+    try:
+        rows = kick.excess(kick.samples(dc.read_table(folder / "kick.txt")))
+    except MeasureError as error:
+        raise ModelError(f"kick run: {error}") from None
+    return max(abs(lsb) for _, _, lsb in rows)
 
 
 def block_parameters(parameters):
@@ -171,6 +180,8 @@ def main(arguments):
         print(f"linearity table: {table}")
 
         print("figures")
+        show("kick_excess_lsb", swap_kick_lsb(folder),
+             "kick run on transistors, strobed less once-strobed front end, largest over its levels")
         show("sndr_db", sndr, f"{SAMPLES} samples, bin {TONE_BIN}, {TONE_DBFS:g} dBFS, seed {seed}")
         show("sfdr_db", sfdr)
         if with_transistors:

@@ -274,3 +274,15 @@ def test_missing_or_garbled_kick_run_fails(tmp_path):
     (tmp_path / "kick.txt").write_text("time v(vd) v(smpa) magnitude_a magnitude_b\n0 0.1 1.2 x 0.09\n")
     with pytest.raises(ModelError):
         kick_excess(tmp_path, linear_front())
+
+
+def test_swap_kick_figure_is_the_largest_excess_in_lsb(tmp_path):
+    from model.__main__ import swap_kick_lsb
+    levels = [0.1, 0.2, 0.3, 0.45, 0.55, 0.6, 0.65, 0.78, -0.6]
+    kick_table(tmp_path / "kick.txt", levels, [0.0, 0.0, 0.0, 1e-3, -3e-3, 2e-3, 1e-3, 0.0, 1e-3])
+    assert swap_kick_lsb(tmp_path) == pytest.approx(3e-3 / 0.9 / 1.85e-3, rel=1e-3)
+    kick_table(tmp_path / "kick.txt", levels, [0.0, 0.0, 0.0, 1e-3, 3e-3, -2e-3, 1e-3, 0.0, 1e-3])
+    assert swap_kick_lsb(tmp_path) == pytest.approx(3e-3 / 0.9 / 1.85e-3, rel=1e-3)
+    (tmp_path / "kick.txt").unlink()
+    with pytest.raises(ModelError):
+        swap_kick_lsb(tmp_path)
