@@ -28,7 +28,11 @@ vcal cal 0 0
 * The logic is built without the discarded frames and with two offset frames,
 * frames 0 and 1, which are alike in a noiseless run and give the product's
 * estimate. Frame 2 + j converts the chunk's sample j at its SMP edge.
-bdiff vd 0 v={tone_amplitude}*sin({2*pi*tone_frequency}*(time+{tone_lead})+{tone_phase})
+* The tone is switched on in cycle 20 of frame 1, while the follower gates hold,
+* as the dc bench changes its inputs. A tone that runs through the offset frames
+* stopped runs at slow and cold with the timestep too small at ngspice's default
+* tolerance.
+bdiff vd 0 v={tone_amplitude}*sin({2*pi*tone_frequency}*(time+{tone_lead})+{tone_phase})*min(max((time-809.6875n)/1n, 0), 1)
 bplus vinp_source 0 v={cm}+v(vd)/2
 bminus vinn_source 0 v={cm}-v(vd)/2
 rplus vinp_source vinp 5k
@@ -60,9 +64,7 @@ adrive [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [trk
 .model driver dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 aoutput [do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] driver
 
-* At the dc bench's reltol=1e-3 a moving input stopped runs at slow and cold
-* with the timestep too small, at a main comparator strobe in an offset frame.
-.options reltol=3e-4 klu
+.options reltol=1e-3 klu
 
 .control
 save vd smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xadc.vcmt xadc.topp xadc.topn

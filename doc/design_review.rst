@@ -5,7 +5,9 @@ The plan in the architecture was reviewed before design work, by reviewers who
 saw only the specification and the plan, and again later for two cases read from
 the plan alone (R1, R2). The first converter on transistors was then reviewed
 against the plan and the specification (DR8 to DR13), partly from reading and
-partly from runs at the typical corner. Each finding below has a failing case, a
+partly from runs at the typical corner. The converter with its model, logic
+and drawn core was reviewed a third time, with tone runs on transistors (DR14
+to DR22). Each finding below has a failing case, a
 fix and the test or run that covers it. Where that test belongs to a part that
 is not built yet, the row says so and the part stands in ``signoff/pending``.
 
@@ -191,3 +193,93 @@ switches open. The second review read the converter with both in place.
        corner), which carries the measured excess and agrees with the dc
        codes within the row.
 
+   * - DR14
+     - A coherent -1 dBFS tone of 64 samples near Nyquist, noiseless, gave
+       50.4 dB SNDR on transistors at slow and cold against the model's 57.0 dB
+       at the same instants. The model was compared with the transistors only
+       at the dc bench's eight inputs.
+     - serious
+     - The tone bench (``benches/tone.sp``, ``scripts/tone_bench.sh``) puts a
+       64-sample tone in bin 29 (906.25 kHz, phase 0.613 rad) through the
+       whole converter in eight chunks side by side, and the model converts
+       the same instants from its block decks alone. The model now takes the
+       tracking delay at each sample's level and the sampled excess from the
+       kick run's ten levels. The remaining gap is TONE_GAP_TEXT
+     - Row ``tone_agreement`` at slow and cold in CI, and ``make tone`` at
+       the other two corners (README).
+   * - DR15
+     - The swap comparator's last strobe, held high past the sampling edge,
+       pulled on the 5 kOhm inputs until the edge, so the sampled magnitude
+       ran up to 1.9 LSB high near 0.6 V at slow and cold and 2.0 LSB near
+       0.78 V at typical.
+     - serious
+     - ``fs_swapiso`` opens series switches between the inputs and the swap
+       comparator's gates about 3 ns into each strobe and closes them when
+       the strobe falls. The excess is below 0.08 LSB at every level and
+       corner (kick bench).
+     - Row ``swap_kick`` (at most 0.1 LSB, every corner), from the kick deck
+       that the model bench runs, with ten levels that are not dc inputs.
+   * - DR16
+     - A 50 mV common-mode step 200 ns before a sampling edge moved the code
+       by about 2 LSB at typical, because body effect left gN near 0.86 against
+       gP near 0.96. The dc bench's new frame read 2.04 LSB off the fit before
+       the change.
+     - serious
+     - The NMOS followers, main and replica, sit in isolated p-wells with the
+       body on the source (gN 0.939, gP 0.958 at typical). The fixed CDAC
+       caps were cut by 26 units a half to keep the range above full scale.
+     - The dc bench's frame 19 (+0.25 V with the input common mode stepped up
+       by 50 mV 200 ns before its sampling edge), inside rows
+       ``code_error_typ`` and ``code_error_corners``. The cmrr bench gives the
+       datasheet's rejection against frequency.
+   * - DR17
+     - VREF comes through 2 Ohm with no decoupling in every bench, and the
+       datasheet gives no requirement for the reference.
+     - moderate
+     - Not part of this work. The reference network and its requirement come
+       with the converter's integration into the receiver.
+     - None yet (``signoff/pending``).
+   * - DR18
+     - A CAL edge from another clock domain inside the setup window can leave
+       a stale frame count and an estimate of 9/8 of the offset.
+     - serious
+     - Not part of this work. Two-flip-flop synchronizers on CAL and on the
+       release of RST_N come with the integration work.
+     - None yet (``signoff/pending``).
+   * - DR19
+     - The follower time-constant bench ran from an ideal 1.7 uA, and the
+       extraction lacked the wells' junctions to their surroundings.
+     - moderate
+     - The bench takes its bias from fs_iref. The extracted fs_followers gets
+       each well's junction from the kit's diode figures, with areas and
+       perimeters traced in the GDS (``scripts/well_junctions.py``): 289 fF on
+       FN and 135 fF on RN to VDD, 89 fF on FP and 50 fF on RP to VSS.
+     - Row ``follower_tau`` (fs_followers configuration) and row
+       ``settling``, both on that extraction.
+   * - DR20
+     - The model's kick excess was measured at 0.05, 0.35, 0.7 and 0.8 V, the
+       dc bench's own inputs, and interpolated between them.
+     - moderate
+     - The model takes the sampled excess from the kick run's ten levels
+       (0.1 to 0.78 V and -0.6 V), none of them a dc input.
+     - Row ``model_agreement`` and the tone bench.
+   * - DR21
+     - Inputs at the rails read +/-452 with no flag, while full-scale codes
+       are +/-511.
+     - moderate
+     - Not part of this work. An out-of-range output comes with the
+       integration work.
+     - None yet (``signoff/pending``).
+   * - DR22
+     - Stand-in loads in the settle benches, the offset bench's timing, the
+       logic's power netlist, and dc runs at fast and hot that reached their
+       operating point only through the transient fallback.
+     - moderate
+     - The dc and tone decks hold both comparator latches, the top plates and
+       the half-unit midpoints with ``.ic``, and every operating point at the
+       three corners, nominal and with mismatch, converges by gmin stepping.
+       The tone deck switches its tone on after the offset frames, at ngspice's
+       default tolerance. The loads, the offset bench's timing and the power
+       netlist come with the integration work.
+     - The dc and tone benches' logs (no transient operating point). The rest
+       is in ``signoff/pending``.

@@ -43,6 +43,58 @@ Start-up measured on the wrong current
    follows the reference's own supply current (0.58 to 0.87 us), and the bench
    prints the followers' settling as ``bias_settle_us`` beside it.
 
+NMOS followers in the substrate passed a fast common mode
+   The NMOS followers sat in the substrate, so body effect put their gain near
+   0.86 against the PMOS followers' 0.96, and (gN - gP) times any common-mode
+   change faster than the common-mode sense reached the magnitude. The dc
+   bench's frame with a 50 mV common-mode step 200 ns before its sampling edge
+   read 2.04 LSB below the fitted line at the typical corner
+   (``signoff sim ... dc --corner tt``, schematic blocks with the drawn core,
+   before the change), which missed the 2 LSB code-error row. The NMOS
+   followers, main and replica, now sit in isolated p-wells with the body on
+   the source. gN is 0.939 and gP 0.958 at +0.35 V, and the common-mode
+   rejection at 1 MHz went from 19 dB to 34 dB (cmrr bench, tt, extracted).
+
+Higher follower gain narrowed the range around the code span
+   With the NMOS followers in isolated p-wells the magnitude gain rose from
+   0.890 to 0.933 V/V at the typical corner while the CDAC's span stayed, so
+   the top code came at about +0.81 V of input instead of +0.84 V, and +/-0.80 V
+   read +/-450 against a top of about 452 (dc bench, tt, nominal). The fixed
+   caps XCS3P and XCS3N were cut by 26 units a half, which put the gain error
+   back to +0.1% (model_blocks, tt) and the code-0 threshold at -104 mV of
+   magnitude.
+
+Level-shift strips that cannot match the section in area and perimeter
+   Cutting a large fixed cap removes area but little perimeter, and the
+   level-shift strips are already at the MIM's minimum width, so no set of
+   strips has both the area and the perimeter of the new signal section. The
+   strips are now sized for equal capacitance at the typical corner, which
+   leaves CX within 0.04% of CM at the other capacitor corners (from the kit's
+   1.5 fF/um2 area term scaled by the corner and its fixed 40 aF/um edge term).
+   The rest of the level shift is a constant offset that the offset frames
+   remove.
+
+Isolation boxes that share a wall fail DRC
+   Two isolbox PCells overlapping on one ring wall put their contact columns
+   30 nm apart, because the PCell places them 15 nm off the wall's centre, and
+   the merged contacts read as ContBar (CntB.a1, CntB.b). The boxes now abut,
+   and an nBuLay rectangle bridges the 0.8 um notch that NBL.b forbids.
+
+Kit junction models refused in the extracted netlist
+   signoff matches the project's extraction against the schematic and refuses
+   an isolbox instance that the schematic lacks ("isolbox: 4 in the layout, 0
+   in the schematic"), and it does not know dpwdnw or ddnwpsub as instances.
+   The well junctions therefore go in as capacitors at each net's typical
+   reverse bias, computed from the same models' area and perimeter figures in
+   the kit's diode library, with the areas and perimeters traced in the GDS.
+   Their variation along the signal (about +/-5%) is not simulated.
+
+Extraction step that needed its own output
+   The follower configuration names the extraction with its well junctions as
+   the netlist to simulate, and ``signoff extract`` checks that file, which a
+   clean build does not have yet. The Makefile now extracts with that entry
+   empty (``-D extracted=``).
+
 CDAC
 ----
 
@@ -158,6 +210,42 @@ Main comparator trip point with floating top plates
    by up to 0.6 mV with the codes before them. The constant part is removed by
    the offset estimate. The code-dependent part is not in the model and its
    cause was not found.
+
+Swap comparator kick while its last strobe is held
+   The kick bench put the sampled excess from the swap strobes at 1.87 LSB at
+   0.6 V at slow and cold and 1.97 LSB at 0.78 V at typical (``signoff sim ...
+   kick``, before the change). With the last strobe held high through cycle 8,
+   the pair drain on the lower input's side discharges in weak inversion once
+   that input is below the pair's threshold, and it draws about 1 uA more
+   through the 5 kOhm source up to the sampling edge, which holds that input
+   about 4 mV low. The swap comparator's gates now leave the inputs through
+   series switches about 3 ns into each strobe (fs_swapiso), and the excess is
+   below 0.08 LSB at every level and corner.
+
+One tracking delay for every level
+   The model took the input network's tracking delay as the mean of three
+   levels. The delay falls from 5.33 ns just below zero to 5.01 ns at 0.78 V at
+   the typical corner (model_front, nine levels), so near Nyquist a level-
+   dependent error of up to 1.4 mV was missing. The model now takes the delay
+   at each sample's routed level, which lowered its SFDR at tt from 62.0 to
+   60.3 dB before the circuit changes (model_blocks, tt).
+
+The dc runs at fast and hot found their operating point only through the transient fallback
+   Before the first frame TRK and SMP are low, so the CDAC top plates and
+   half-unit midpoints float on leakage and the 1 TOhm shunts. The nodesets on
+   the comparator latches did not hold once gmin stepping started, and the
+   nominal run came out with the main latch balanced at 0.72 V. Under mismatch
+   at ff_hot, gmin and source stepping then failed. The dc and tone decks now
+   hold both latches and those nodes with ``.ic`` at VCMT's nominal level, and
+   every nominal and mismatch operating point at the three corners converges
+   by gmin stepping, with the ff_hot codes unchanged.
+
+A tone chunk stopped with the timestep too small at slow and cold
+   At ``reltol=1e-3`` a moving input stopped the converter at 334.75 ns, during
+   a main comparator strobe in the first offset frame, while the latch started
+   to regenerate. Raising the iteration limit did not help, while ``reltol``
+   5e-4 and 3e-4 ran through. The tone deck therefore uses 3e-4. The cause
+   inside the models was not found.
 
 Layout and extraction
 ---------------------
