@@ -165,6 +165,40 @@ common mode to VCM. At the typical corner an input common mode of 0.58 V and
 PMOS follower's headroom at slow, 1.14 V and 0 C leaves about 20 mV above
 0.6 V, so the usable range is 0.58 to 0.62 V at the worst corner.
 
+A common mode that moves faster than the sense (about 0.6 us) reaches the
+followers' gates and not the replicas', so it passes into the magnitude as
+(gN - gP) times its change. Both followers have their body on their source
+(the NMOS followers in isolated p-wells), so gN is 0.939 and gP 0.958 at
++0.35 V and the typical corner. The table gives the magnitude per volt of
+common mode against the magnitude per volt of differential input, from the
+cmrr bench at the typical corner on the extracted followers and swap switches
+(``signoff sim signoff/fagus_swap.toml cmrr --corner tt`` at commit a5d444d,
+input +0.35 V). The dc bench converts one frame with a 50 mV common-mode step
+200 ns before its sampling edge, inside the code-error rows.
+
+.. list-table:: Common-mode rejection, typical corner
+   :header-rows: 1
+
+   * - Frequency
+     - 10 kHz
+     - 31.6 kHz
+     - 100 kHz
+     - 316 kHz
+     - 1 MHz
+     - 3.16 MHz
+     - 10 MHz
+   * - Rejection
+     - 51.8 dB
+     - 49.1 dB
+     - 42.0 dB
+     - 36.0 dB
+     - 34.1 dB
+     - 33.6 dB
+     - 31.1 dB
+
+For example, 10 mV of common mode at 1 MHz leaves about 0.2 mV in the
+magnitude, about 0.1 LSB.
+
 Results
 -------
 
