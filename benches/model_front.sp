@@ -1,4 +1,4 @@
-fagus-swap model_front: swap switches and follower pair, DC transfer and tracking delay
+fagus-swap model_front: swap switches and follower pair, DC transfer
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -10,7 +10,7 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 2
 
 * inputs, 5 kOhm a side, around 0.6 V
-vdiff vd 0 dc 0 ac 1
+vdiff vd 0 dc 0
 bplus vinp_source 0 v=0.6+v(vd)/2
 bminus vinn_source 0 v=0.6-v(vd)/2
 rplus vinp_source vinp 5k
@@ -46,15 +46,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata model_front.txt v(vd) v(fn) v(fp) v(rn) v(rp) magnitude
 
-* tracking delay of the magnitude at 1.25 MHz, at levels from just below zero to full scale
-foreach level -0.08 0.02 0.1 0.2 0.35 0.5 0.6 0.7 0.78
-  alter vdiff dc=$level
-  ac lin 3 0.5meg 2meg
-  let transfer = (v(fn) - v(fp)) / v(vd)
-  let delay = -cph(transfer)[1] / (2*pi*frequency[1])
-  let delayns = 1e9*delay
-  echo "track_delay_ns = $&delayns at $level V"
-  setplot dc1
-end
 .endc
 .end

@@ -19,7 +19,7 @@ follower gates tied together and subtracted before the sign is applied.
 
     VINP, VINN ─┬─► fs_swap ── GN, GP ──► fs_followers ── FN, FP ──► fs_cdac ── TOPP, TOPN ──► fs_strongarm (main) ── CMP
                 │     ▲ SWP     ▲ CMS        ▲ CMS      └─ RP, RN ──►   ▲                                            │
-                ├─► fs_strongarm (swap)      fs_iref ── IBN, IBP, VCM (out), VCMT                                    ▼
+                ├─► fs_swapiso ─► fs_strongarm (swap)   fs_iref ── IBN, IBP, VCM (out), VCMT                         ▼
                 └─► fs_cmsense ── CMS  ▲ CKS   CLK 64 MHz, RST_N, CAL ──► fs_sar ── TRK SMP SHORT DAC[9:0] CKC ──► DOUT[9:0], DVALID
 
 The IP is two views. ``fs_adc`` is the analog part (SPICE, with fs_swap and

@@ -22,27 +22,32 @@ def at(times, values, moment):
     return float(np.interp(moment, times, values))
 
 
-def samples(table):
-    """[(level, magnitude A, magnitude B)] at each sampling edge, in the order converted."""
+def sampling_edges(table):
+    """(times, SMP falling edges) of a front-end table, each edge interpolated at half of SMP's high."""
     times = np.asarray(column(table, "time"))
     smp = np.asarray(column(table, "v(smpa)", "smpa"))
-    levels = np.asarray(column(table, "v(vd)", "vd"))
-    strobed = np.asarray(column(table, "magnitude_a"))
-    single = np.asarray(column(table, "magnitude_b"))
     if len(times) < 2 or np.any(np.diff(times) <= 0):
         raise MeasureError("the table's times do not rise")
     threshold = 0.5 * float(np.max(smp))
     if threshold <= 0.1:
         raise MeasureError("SMP never goes high")
-    found = []
+    edges = []
     for index in falling(list(smp), threshold):
         before, after = times[index - 1], times[index]
         share = (smp[index - 1] - threshold) / (smp[index - 1] - smp[index])
-        edge = before + share * (after - before)
-        found.append((at(times, levels, edge), at(times, strobed, edge), at(times, single, edge)))
-    if not found:
+        edges.append(before + share * (after - before))
+    if not edges:
         raise MeasureError("the table has no sampling edge")
-    return found
+    return times, edges
+
+
+def samples(table):
+    """[(level, magnitude A, magnitude B)] at each sampling edge, in the order converted."""
+    levels = np.asarray(column(table, "v(vd)", "vd"))
+    strobed = np.asarray(column(table, "magnitude_a"))
+    single = np.asarray(column(table, "magnitude_b"))
+    times, edges = sampling_edges(table)
+    return [(at(times, levels, edge), at(times, strobed, edge), at(times, single, edge)) for edge in edges]
 
 
 def gains(points):

@@ -71,7 +71,7 @@ def block_parameters(parameters):
     show("follower_gain_neg0p1v", front.gain(-0.1), "below zero, routing wrong")
     for level, delay in zip(front.delay_levels, front.delays_s):
         show(f"track_delay_ns_{level:g}v".replace(".", "p").replace("-", "neg"), 1e9 * delay,
-             "5 kOhm, swap switch and follower gates, 0.5 to 2 MHz, routing straight")
+             "input to the top plates' sample, track run, ramps of 4 V/us through the sampling edge")
     for volts, excess in zip(settle.levels, settle.excess):
         show(f"sampled_excess_mv_{volts:g}v".replace(".", "p"), 1e3 * excess,
              "kick run, strobed front end less static magnitude")

@@ -193,8 +193,8 @@ class Front:
 
     inputs: np.ndarray  # differential input at the source, routing straight
     magnitudes: np.ndarray  # FN - FP + RP - RN
-    delay_levels: np.ndarray  # routed input of each delay run
-    delays_s: np.ndarray
+    delay_levels: np.ndarray = field(default_factory=lambda: np.array([]))  # routed input of each delay, from the track run
+    delays_s: np.ndarray = field(default_factory=lambda: np.array([]))
 
     def transfer(self, routed):
         return np.interp(routed, self.inputs, self.magnitudes)
@@ -211,26 +211,55 @@ class Front:
         return np.interp(routed, self.delay_levels, self.delays_s)
 
 
-TRACK_DELAY = re.compile(r"^track_delay_ns\s*=\s*(\S+) at (\S+) V", re.M)
+RAMP_SLOPE_WINDOW_S = 5e-9
 
 
-def track_delays(path):
-    """(levels, delays in seconds) from the front deck's 'track_delay_ns = D at L V' lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
+def ramp_delays(folder, front, settle):
+    """(levels, delays in seconds) from the track deck's ramps through the sampling edge.
+
+    A level ramped up and then down passes it exactly at each edge. The static
+    transfer and the kick's excess are the same in both, so
+    Mfall - Mrise = gain * delay * (Srise - Sfall), where S is the input's slope
+    at the edge. A level ramped one way takes the static transfer and the excess
+    from their own runs: M = transfer + excess - gain * S * delay. The delay runs
+    from the input at the source to what the top plates hold, so it counts the
+    top-plate switches' opening after SMP too.
+    """
+    path = Path(folder) / "model_track.txt"
     try:
-        found = sorted((float(level), 1e-9 * float(delay)) for delay, level in TRACK_DELAY.findall(path.read_text(errors="replace")))
-    except ValueError:
-        raise ModelError(f"{path}: a tracking delay or its level is not a number") from None
+        table = dc.read_table(path)
+        times, edges = kick.sampling_edges(table)
+        inputs = np.asarray(dc.column(table, "v(vd)", "vd"))
+        magnitudes = np.asarray(dc.column(table, "magnitude_a"))
+    except MeasureError as error:
+        raise ModelError(f"track run: {error}") from None
+    ramps = {}
+    for edge in edges:
+        level = float(np.interp(edge, times, inputs))
+        slope = float(np.interp(edge + RAMP_SLOPE_WINDOW_S, times, inputs) - np.interp(edge - RAMP_SLOPE_WINDOW_S, times, inputs))
+        slope /= 2 * RAMP_SLOPE_WINDOW_S
+        if abs(slope) < 1e5:
+            raise ModelError(f"track run: the input is not ramping at the edge at {level:.3f} V")
+        way = "rise" if slope > 0 else "fall"
+        if way in ramps.setdefault(round(level, 3), {}):
+            raise ModelError(f"track run: {level:.3f} V is ramped the same way twice")
+        ramps[round(level, 3)][way] = (slope, float(np.interp(edge, times, magnitudes)))
+    found = []
+    for level, pair in sorted(ramps.items()):
+        gain = front.gain(level)
+        if set(pair) == {"rise", "fall"}:
+            (rise, high), (fall, low) = pair["rise"], pair["fall"]
+            found.append((level, (low - high) / (gain * (rise - fall))))
+        else:
+            (slope, sampled), = pair.values()
+            static = float(front.transfer(level)) + float(np.interp(level, settle.levels, settle.excess))
+            found.append((level, (static - sampled) / (gain * slope)))
     if len(found) < 3:
-        raise ModelError(f"{path}: {len(found)} tracking delays, not three or more")
+        raise ModelError(f"track run: {len(found)} levels, not three or more")
     levels = np.array([level for level, _ in found])
     delays = np.array([delay for _, delay in found])
-    if np.any(np.diff(levels) <= 0):
-        raise ModelError(f"{path}: two tracking delays at one level")
     if not np.all((delays > 0) & (delays < 50e-9)):
-        raise ModelError(f"{path}: tracking delays {delays * 1e9} ns")
+        raise ModelError(f"track run: delays {delays * 1e9} ns")
     return levels, delays
 
 
@@ -243,7 +272,7 @@ def front_from_run(folder):
         raise ModelError(f"model_front.txt: the sweep spans {inputs[0]:.2f} to {inputs[-1]:.2f} V, not -0.15 to 0.8 V")
     if np.any(np.diff(magnitudes) <= 0):
         raise ModelError("model_front.txt: the magnitude does not rise with the input")
-    return Front(inputs, magnitudes, *track_delays(Path(folder) / "model_front.log"))
+    return Front(inputs, magnitudes)
 
 
 @dataclass
@@ -416,9 +445,11 @@ def fit_thresholds(parameters):
 
 def parameters_from_runs(folder, netlist, cap_corner, temperature_c):
     front = front_from_run(folder)
+    settle = settle_from_run(folder, front)
+    front.delay_levels, front.delays_s = ramp_delays(folder, front, settle)
     parameters = Parameters(
         front=front,
-        settle=settle_from_run(folder, front),
+        settle=settle,
         comparators=comparators_from_run(folder),
         cdac=cdac_from_netlist(cdac_capacitors(netlist, cap_corner)),
         run=cdac_from_run(folder),

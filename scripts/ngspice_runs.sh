@@ -2,7 +2,7 @@
 
 # kick is also a bench of its own, a plain deck that signoff gives its cells, so
 # here it gets the header and netlist after its title line.
-MODEL_BLOCK_DECKS="model_front model_settle model_comparator model_cdac kick"
+MODEL_BLOCK_DECKS="model_front model_settle model_comparator model_cdac kick model_track"
 
 # prepare_deck SOURCE NAME [SED EXPRESSION ...]
 # The corner's vdd and vref are set again after each deck's own defaults,

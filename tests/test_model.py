@@ -3,8 +3,8 @@ import pytest
 
 from model import converter, measures
 from model.__main__ import main as model_main
-from model.blocks import (Cdac, CdacRun, Comparators, Front, ModelError, Parameters, crossings, echoed, front_from_run,
-                          kick_excess, read_table, track_delays)
+from model.blocks import (Cdac, CdacRun, Comparators, Front, ModelError, Parameters, Settle, crossings, echoed, front_from_run,
+                          kick_excess, ramp_delays, read_table)
 
 SAMPLES = 4096
 TONE_BIN = 2047
@@ -167,39 +167,8 @@ def test_front_sweep_must_rise(tmp_path):
     magnitudes[5] = magnitudes[4]
     rows = "".join(f"{x:.4f} {x:.4f} 0 0 0 0 {y:.6f}\n" for x, y in zip(inputs, magnitudes))
     (tmp_path / "model_front.txt").write_text("v-sweep v(vd) v(fn) v(fp) v(rn) v(rp) magnitude\n" + rows)
-    (tmp_path / "model_front.log").write_text("".join(f"track_delay_ns = 5.6 at {level} V\n" for level in (0.05, 0.35, 0.7)))
     with pytest.raises(ModelError):
         front_from_run(tmp_path)
-
-
-def test_tracking_delay_follows_the_level(tmp_path):
-    path = tmp_path / "model_front.log"
-    path.write_text("track_delay_ns = 6.0 at 0.7 V\ntrack_delay_ns = 4.0 at 0.1 V\ntrack_delay_ns = 5.0 at 0.4 V\n")
-    levels, delays = track_delays(path)
-    assert list(levels) == [0.1, 0.4, 0.7]
-    assert delays * 1e9 == pytest.approx([4.0, 5.0, 6.0])
-    inputs = np.arange(-0.2, 0.8501, 0.05)
-    front = Front(inputs, 0.9 * inputs, levels, delays)
-    assert front.delay(np.array([0.25, 0.55])) * 1e9 == pytest.approx([4.5, 5.5])
-    assert front.delay_s == pytest.approx(5e-9)
-
-
-@pytest.mark.parametrize("text", [
-    "track_delay_ns = 5.6 at 0.05 V\ntrack_delay_ns = 5.7 at 0.35 V\n",
-    "track_delay_ns = 5.6 at 0.05 V\ntrack_delay_ns = 5.7 at 0.05 V\ntrack_delay_ns = 5.8 at 0.7 V\n",
-    "track_delay_ns = 5.6 at 0.05 V\ntrack_delay_ns = -1 at 0.35 V\ntrack_delay_ns = 5.8 at 0.7 V\n",
-    "track_delay_ns = 5.6 at 0.05 V\ntrack_delay_ns = 5,7 at 0.35 V\ntrack_delay_ns = 5.8 at 0.7 V\n",
-])
-def test_tracking_delays_short_repeated_or_garbled_fail(tmp_path, text):
-    path = tmp_path / "model_front.log"
-    path.write_text(text)
-    with pytest.raises(ModelError):
-        track_delays(path)
-
-
-def test_missing_front_log_fails(tmp_path):
-    with pytest.raises(ModelError):
-        track_delays(tmp_path / "model_front.log")
 
 
 def test_crossing_between_readings():
@@ -286,3 +255,62 @@ def test_swap_kick_figure_is_the_largest_excess_in_lsb(tmp_path):
     (tmp_path / "kick.txt").unlink()
     with pytest.raises(ModelError):
         swap_kick_lsb(tmp_path)
+
+
+# track run
+
+def track_table(path, ramps, delay_s, gain=0.9):
+    """A model_track.txt with one ramp a frame, its level reached at the SMP edge,
+    and a magnitude that is gain x the input delay_s earlier."""
+    rows = []
+    for frame, (level, slope) in enumerate(ramps):
+        edge = 100e-9 + 200e-9 * frame
+        for offset, smp in ((-10e-9, 1.2), (-5e-9, 1.2), (-0.1e-9, 1.2), (0.1e-9, 0.0), (5e-9, 0.0), (10e-9, 0.0)):
+            moment = edge + offset
+            rows.append(f"{moment:.6e} {level + slope * offset} {smp} {gain * (level + slope * (offset - delay_s))}\n")
+    path.write_text("time v(vd) v(smpa) magnitude_a\n" + "".join(rows))
+
+
+def quiet_settle():
+    return Settle(np.array([0.1, 0.8]), np.zeros(2), 0.0, 0.0)
+
+
+BOTH_WAYS = [(0.2, 4e6), (0.2, -4e6), (0.5, 4e6), (0.5, -4e6), (0.7, 4e6), (0.7, -4e6)]
+
+
+@pytest.mark.parametrize("delay_s", [3e-9, 6e-9])
+def test_ramp_delays_known_answer(tmp_path, delay_s):
+    track_table(tmp_path / "model_track.txt", BOTH_WAYS, delay_s)
+    levels, delays = ramp_delays(tmp_path, linear_front(), quiet_settle())
+    assert list(levels) == pytest.approx([0.2, 0.5, 0.7])
+    assert delays == pytest.approx([delay_s] * 3, rel=1e-3)
+
+
+def test_ramp_delay_does_not_depend_on_the_order_of_the_ramps(tmp_path):
+    track_table(tmp_path / "model_track.txt", BOTH_WAYS[::-1], 4e-9)
+    assert ramp_delays(tmp_path, linear_front(), quiet_settle())[1] == pytest.approx([4e-9] * 3, rel=1e-3)
+
+
+def test_level_ramped_the_same_way_twice_fails(tmp_path):
+    track_table(tmp_path / "model_track.txt", BOTH_WAYS + [(0.5, 4e6)], 4e-9)
+    with pytest.raises(ModelError):
+        ramp_delays(tmp_path, linear_front(), quiet_settle())
+
+
+def test_missing_or_flat_track_run_fails(tmp_path):
+    with pytest.raises(ModelError):
+        ramp_delays(tmp_path, linear_front(), quiet_settle())
+    track_table(tmp_path / "model_track.txt", [(level, 0.0) for level, _ in BOTH_WAYS], 4e-9)
+    with pytest.raises(ModelError):
+        ramp_delays(tmp_path, linear_front(), quiet_settle())
+
+
+def test_level_ramped_one_way_takes_the_static_transfer(tmp_path):
+    # 0.1 V falling alone, against a linear front of gain 0.9 and no excess
+    track_table(tmp_path / "model_track.txt", BOTH_WAYS + [(0.1, -4e6)], 5e-9)
+    levels, delays = ramp_delays(tmp_path, linear_front(), quiet_settle())
+    assert list(levels) == pytest.approx([0.1, 0.2, 0.5, 0.7])
+    assert delays == pytest.approx([5e-9] * 4, rel=1e-3)
+    # an excess the run does not have reads as a delay error of excess / (gain * slope)
+    settle = Settle(np.array([0.1, 0.8]), np.array([0.36e-3, 0.36e-3]), 0.0, 0.0)
+    assert ramp_delays(tmp_path, linear_front(), settle)[1][0] == pytest.approx(5e-9 - 0.1e-9, rel=1e-3)

@@ -8,7 +8,11 @@ differential around 0.6 V.
 The buffer is a pair of deliberately unlike source followers. A StrongARM swap
 comparator decides which input is higher, and CMOS switches route that input to
 an NMOS follower and the lower one to a PMOS follower, so each follower covers
-only half the range. The pair's level shift of about 0.8 V is cancelled in the
+only half the range. Both followers have their body on their source (the NMOS
+followers in isolated p-wells), so their gains nearly match and a fast input
+common mode stays out of the magnitude. The swap comparator's gates leave the
+inputs through series switches (fs_swapiso) about 3 ns into each strobe, so its
+last strobe, held past the sampling edge, no longer pulls on the driver. The pair's level shift of about 0.8 V is cancelled in the
 CDAC by a replica pair that drives a level-shift section of the same size as the
 signal section. The replica gates sit on the input's own common mode (CMS),
 sensed through about 310 kOhm a side, so the followers see the same gate common
@@ -21,7 +25,7 @@ divider, is brought out as the target for the driver's common-mode loop.
 ```
  VINP, VINN ─┬─► fs_swap ── GN, GP ──► fs_followers ── FN, FP ──► fs_cdac ── TOPP, TOPN ──► fs_strongarm (main) ── CMP
              │     ▲ SWP     ▲ CMS        ▲ CMS      └─ RP, RN ──►   ▲                                            │
-             ├─► fs_strongarm (swap)      fs_iref ── IBN, IBP, VCM (out), VCMT                                    ▼
+             ├─► fs_swapiso ─► fs_strongarm (swap)   fs_iref ── IBN, IBP, VCM (out), VCMT                         ▼
              └─► fs_cmsense ── CMS  ▲ CKS   CLK 64 MHz, RST_N, CAL ──► fs_sar ── TRK SMP SHORT DAC[9:0] CKC ──► DOUT[9:0], DVALID
 ```
 
