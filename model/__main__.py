@@ -69,9 +69,10 @@ def block_parameters(parameters):
     show("follower_gain_0v", front.gain(0.0), "magnitude per input volt, routing straight")
     show("follower_gain_0p7v", front.gain(0.7))
     show("follower_gain_neg0p1v", front.gain(-0.1), "below zero, routing wrong")
-    for level, delay in zip(front.delay_levels, front.delays_s):
-        show(f"track_delay_ns_{level:g}v".replace(".", "p").replace("-", "neg"), 1e9 * delay,
-             "input to the top plates' sample, track run, ramps of 4 V/us through the sampling edge")
+    for way, levels, delays in (("rise", front.rise_levels, front.rise_delays_s), ("fall", front.fall_levels, front.fall_delays_s)):
+        for level, delay in zip(levels, delays):
+            show(f"track_delay_{way}_ns_{level:g}v".replace(".", "p"), 1e9 * delay,
+                 "input to the top plates' sample, track run, 4 V/us ramp through the sampling edge")
     for volts, excess in zip(settle.levels, settle.excess):
         show(f"sampled_excess_mv_{volts:g}v".replace(".", "p"), 1e3 * excess,
              "kick run, strobed front end less static magnitude")

@@ -193,8 +193,11 @@ class Front:
 
     inputs: np.ndarray  # differential input at the source, routing straight
     magnitudes: np.ndarray  # FN - FP + RP - RN
-    delay_levels: np.ndarray = field(default_factory=lambda: np.array([]))  # routed input of each delay, from the track run
-    delays_s: np.ndarray = field(default_factory=lambda: np.array([]))
+    # tracking delay against the routed level, for a rising and a falling magnitude
+    rise_levels: np.ndarray = field(default_factory=lambda: np.array([]))
+    rise_delays_s: np.ndarray = field(default_factory=lambda: np.array([]))
+    fall_levels: np.ndarray = field(default_factory=lambda: np.array([]))
+    fall_delays_s: np.ndarray = field(default_factory=lambda: np.array([]))
 
     def transfer(self, routed):
         return np.interp(routed, self.inputs, self.magnitudes)
@@ -204,26 +207,29 @@ class Front:
 
     @property
     def delay_s(self):
-        return float(np.mean(self.delays_s))
+        return float(np.mean(np.concatenate((self.rise_delays_s, self.fall_delays_s))))
 
-    def delay(self, routed):
-        """Tracking delay at a routed input level, between the measured levels."""
-        return np.interp(routed, self.delay_levels, self.delays_s)
+    def delay(self, routed, falling):
+        """Tracking delay at a routed level, between the measured levels, for a
+        magnitude that falls where falling is set and rises elsewhere."""
+        return np.where(falling, np.interp(routed, self.fall_levels, self.fall_delays_s),
+                        np.interp(routed, self.rise_levels, self.rise_delays_s))
 
 
 RAMP_SLOPE_WINDOW_S = 5e-9
 
 
 def ramp_delays(folder, front, settle):
-    """(levels, delays in seconds) from the track deck's ramps through the sampling edge.
+    """Tracking delays from the track deck's ramps through the sampling edge, as
+    (rise levels, rise delays, fall levels, fall delays) in volts and seconds.
 
-    A level ramped up and then down passes it exactly at each edge. The static
-    transfer and the kick's excess are the same in both, so
-    Mfall - Mrise = gain * delay * (Srise - Sfall), where S is the input's slope
-    at the edge. A level ramped one way takes the static transfer and the excess
-    from their own runs: M = transfer + excess - gain * S * delay. The delay runs
-    from the input at the source to what the top plates hold, so it counts the
-    top-plate switches' opening after SMP too.
+    A ramp passes its level exactly at the sampling edge, so the sampled magnitude
+    is M = transfer + excess - gain * S * delay, where S is the input's slope at
+    the edge and the transfer and the kick's excess come from their own runs. The
+    delay runs from the input at the source to what the top plates hold, so it
+    counts the top-plate switches' opening after SMP too. A falling magnitude
+    lags more than a rising one, because each follower's current source alone
+    pulls its output back.
     """
     path = Path(folder) / "model_track.txt"
     try:
@@ -233,34 +239,28 @@ def ramp_delays(folder, front, settle):
         magnitudes = np.asarray(dc.column(table, "magnitude_a"))
     except MeasureError as error:
         raise ModelError(f"track run: {error}") from None
-    ramps = {}
+    ramps = {"rise": {}, "fall": {}}
     for edge in edges:
         level = float(np.interp(edge, times, inputs))
         slope = float(np.interp(edge + RAMP_SLOPE_WINDOW_S, times, inputs) - np.interp(edge - RAMP_SLOPE_WINDOW_S, times, inputs))
         slope /= 2 * RAMP_SLOPE_WINDOW_S
         if abs(slope) < 1e5:
             raise ModelError(f"track run: the input is not ramping at the edge at {level:.3f} V")
-        way = "rise" if slope > 0 else "fall"
-        if way in ramps.setdefault(round(level, 3), {}):
+        way = ramps["rise" if slope > 0 else "fall"]
+        if round(level, 3) in way:
             raise ModelError(f"track run: {level:.3f} V is ramped the same way twice")
-        ramps[round(level, 3)][way] = (slope, float(np.interp(edge, times, magnitudes)))
+        static = float(front.transfer(level)) + float(np.interp(level, settle.levels, settle.excess))
+        way[round(level, 3)] = (static - float(np.interp(edge, times, magnitudes))) / (front.gain(level) * slope)
     found = []
-    for level, pair in sorted(ramps.items()):
-        gain = front.gain(level)
-        if set(pair) == {"rise", "fall"}:
-            (rise, high), (fall, low) = pair["rise"], pair["fall"]
-            found.append((level, (low - high) / (gain * (rise - fall))))
-        else:
-            (slope, sampled), = pair.values()
-            static = float(front.transfer(level)) + float(np.interp(level, settle.levels, settle.excess))
-            found.append((level, (static - sampled) / (gain * slope)))
-    if len(found) < 3:
-        raise ModelError(f"track run: {len(found)} levels, not three or more")
-    levels = np.array([level for level, _ in found])
-    delays = np.array([delay for _, delay in found])
-    if not np.all((delays > 0) & (delays < 50e-9)):
-        raise ModelError(f"track run: delays {delays * 1e9} ns")
-    return levels, delays
+    for name, way in ramps.items():
+        if len(way) < 3:
+            raise ModelError(f"track run: {len(way)} levels {name}, not three or more")
+        levels = np.array(sorted(way))
+        delays = np.array([way[level] for level in levels])
+        if not np.all((delays > 0) & (delays < 50e-9)):
+            raise ModelError(f"track run: {name} delays {delays * 1e9} ns")
+        found += [levels, delays]
+    return tuple(found)
 
 
 def front_from_run(folder):
@@ -446,7 +446,7 @@ def fit_thresholds(parameters):
 def parameters_from_runs(folder, netlist, cap_corner, temperature_c):
     front = front_from_run(folder)
     settle = settle_from_run(folder, front)
-    front.delay_levels, front.delays_s = ramp_delays(folder, front, settle)
+    front.rise_levels, front.rise_delays_s, front.fall_levels, front.fall_delays_s = ramp_delays(folder, front, settle)
     parameters = Parameters(
         front=front,
         settle=settle,

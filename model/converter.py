@@ -126,11 +126,20 @@ def convert_dc(parameters, volts):
     return correct(search(parameters, magnitudes, quiet), swaps, quarters)
 
 
+DIRECTION_STEP_S = 1e-9
+
+
 def delayed(front, edges, level):
     """Moments whose input each sampling edge holds, through the input network's
-    tracking delay at that sample's routed level. The level at the mean delay finds
+    tracking delay at that sample's routed level and direction. The routing is
+    the input's sign at the last swap strobe, so after a late zero crossing the
+    routed magnitude is negative and falls. The input at the mean delay finds
     the delay closely enough."""
-    return edges - front.delay(np.abs(level(edges - front.delay_s)))
+    near = edges - front.delay_s
+    routing = np.where(level(near - SWAP_LEAD_S) < 0, -1.0, 1.0)
+    routed = routing * level(near)
+    falling = routed < routing * level(near - DIRECTION_STEP_S)
+    return edges - front.delay(np.abs(routed), falling)
 
 
 def tone(parameters, samples, cycles, amplitude, phase, seed):

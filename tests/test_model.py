@@ -218,7 +218,7 @@ def kick_table(path, levels, strobed_extra):
 
 def linear_front():
     inputs = np.arange(-0.2, 0.8501, 0.01)
-    return Front(inputs, 0.9 * inputs, np.array([0.1, 0.4, 0.7]), np.array([5e-9, 5e-9, 5e-9]))
+    return Front(inputs, 0.9 * inputs)
 
 
 def test_kick_excess_is_sampled_less_static(tmp_path):
@@ -281,9 +281,27 @@ BOTH_WAYS = [(0.2, 4e6), (0.2, -4e6), (0.5, 4e6), (0.5, -4e6), (0.7, 4e6), (0.7,
 @pytest.mark.parametrize("delay_s", [3e-9, 6e-9])
 def test_ramp_delays_known_answer(tmp_path, delay_s):
     track_table(tmp_path / "model_track.txt", BOTH_WAYS, delay_s)
-    levels, delays = ramp_delays(tmp_path, linear_front(), quiet_settle())
-    assert list(levels) == pytest.approx([0.2, 0.5, 0.7])
-    assert delays == pytest.approx([delay_s] * 3, rel=1e-3)
+    rise_levels, rise, fall_levels, fall = ramp_delays(tmp_path, linear_front(), quiet_settle())
+    assert list(rise_levels) == pytest.approx([0.2, 0.5, 0.7])
+    assert list(fall_levels) == pytest.approx([0.2, 0.5, 0.7])
+    assert rise == pytest.approx([delay_s] * 3, rel=1e-3)
+    assert fall == pytest.approx([delay_s] * 3, rel=1e-3)
+
+
+def test_falling_ramps_lag_more_in_their_own_table(tmp_path):
+    track_table(tmp_path / "model_track.txt", [ramp for ramp in BOTH_WAYS if ramp[1] > 0], 3e-9)
+    rising = (tmp_path / "model_track.txt").read_text()
+    track_table(tmp_path / "model_track.txt", [ramp for ramp in BOTH_WAYS if ramp[1] < 0], 4e-9)
+    falling = (tmp_path / "model_track.txt").read_text().split("\n", 1)[1]
+    # the falling frames follow the rising ones, 600 ns later
+    shifted = []
+    for line in falling.splitlines():
+        words = line.split()
+        shifted.append(" ".join([f"{float(words[0]) + 600e-9:.6e}"] + words[1:]))
+    (tmp_path / "model_track.txt").write_text(rising + "\n".join(shifted) + "\n")
+    _, rise, _, fall = ramp_delays(tmp_path, linear_front(), quiet_settle())
+    assert rise == pytest.approx([3e-9] * 3, rel=1e-3)
+    assert fall == pytest.approx([4e-9] * 3, rel=1e-3)
 
 
 def test_ramp_delay_does_not_depend_on_the_order_of_the_ramps(tmp_path):
@@ -293,6 +311,12 @@ def test_ramp_delay_does_not_depend_on_the_order_of_the_ramps(tmp_path):
 
 def test_level_ramped_the_same_way_twice_fails(tmp_path):
     track_table(tmp_path / "model_track.txt", BOTH_WAYS + [(0.5, 4e6)], 4e-9)
+    with pytest.raises(ModelError):
+        ramp_delays(tmp_path, linear_front(), quiet_settle())
+
+
+def test_too_few_levels_one_way_fails(tmp_path):
+    track_table(tmp_path / "model_track.txt", BOTH_WAYS[:-1], 4e-9)
     with pytest.raises(ModelError):
         ramp_delays(tmp_path, linear_front(), quiet_settle())
 
@@ -308,9 +332,9 @@ def test_missing_or_flat_track_run_fails(tmp_path):
 def test_level_ramped_one_way_takes_the_static_transfer(tmp_path):
     # 0.1 V falling alone, against a linear front of gain 0.9 and no excess
     track_table(tmp_path / "model_track.txt", BOTH_WAYS + [(0.1, -4e6)], 5e-9)
-    levels, delays = ramp_delays(tmp_path, linear_front(), quiet_settle())
-    assert list(levels) == pytest.approx([0.1, 0.2, 0.5, 0.7])
-    assert delays == pytest.approx([5e-9] * 4, rel=1e-3)
+    _, _, fall_levels, fall = ramp_delays(tmp_path, linear_front(), quiet_settle())
+    assert list(fall_levels) == pytest.approx([0.1, 0.2, 0.5, 0.7])
+    assert fall == pytest.approx([5e-9] * 4, rel=1e-3)
     # an excess the run does not have reads as a delay error of excess / (gain * slope)
     settle = Settle(np.array([0.1, 0.8]), np.array([0.36e-3, 0.36e-3]), 0.0, 0.0)
-    assert ramp_delays(tmp_path, linear_front(), settle)[1][0] == pytest.approx(5e-9 - 0.1e-9, rel=1e-3)
+    assert ramp_delays(tmp_path, linear_front(), settle)[3][0] == pytest.approx(5e-9 - 0.1e-9, rel=1e-3)

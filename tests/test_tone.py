@@ -159,6 +159,10 @@ def test_tone_must_be_coherent():
 
 # the model at given instants
 
+def constant_delay(delay_s):
+    return np.array([0.0, 1.0]), np.array([delay_s, delay_s]), np.array([0.0, 1.0]), np.array([delay_s, delay_s])
+
+
 def ideal_parameters(delay_s=0.0, step_residue=0.0):
     """A converter whose LSB is 1.6 V / 1024 and whose magnitude is the routed input
     plus 48 LSB, which the offset frames remove, so a swap decided before a zero
@@ -166,7 +170,7 @@ def ideal_parameters(delay_s=0.0, step_residue=0.0):
     units = [0.5] + [float(2 ** (bit - 1)) for bit in range(1, 10)]
     cdac = Cdac(units, {"TOPP": 3e-12, "TOPN": 3e-12}, {}, {})
     inputs = np.linspace(-1, 1, 201)
-    parameters = Parameters(front=Front(inputs, inputs + 48 * IDEAL_LSB_V, np.array([0.0, 1.0]), np.array([delay_s, delay_s])),
+    parameters = Parameters(front=Front(inputs, inputs + 48 * IDEAL_LSB_V, *constant_delay(delay_s)),
                             settle=Settle(np.array([0.0, 1.0]), np.zeros(2), step_residue, 0.0),
                             comparators=Comparators([0.0, 0.0], 0.0, 0.0), cdac=cdac,
                             run=CdacRun(top_gain=0.5, bit_mv=[0.0] * 10), temperature_c=27)
@@ -234,10 +238,15 @@ def test_tone_mode_fails_outside_a_signoff_run(monkeypatch, tmp_path):
         model_main(["tone", "--bin", "29"])
 
 
-def test_delay_follows_each_samples_level():
+def test_delay_follows_each_samples_level_and_direction():
     inputs = np.linspace(-1, 1, 201)
-    front = Front(inputs, inputs, np.array([0.0, 1.0]), np.array([2e-9, 12e-9]))
+    levels = np.array([0.0, 1.0])
+    front = Front(inputs, inputs, levels, np.array([2e-9, 12e-9]), levels, np.array([4e-9, 14e-9]))
     edges = np.array([100e-9, 600e-9])
-    assert converter.delayed(front, edges, lambda moments: np.full_like(moments, 0.5)) == pytest.approx(edges - 7e-9)
-    assert converter.delayed(front, edges, lambda moments: np.full_like(moments, -0.8)) == pytest.approx(edges - 10e-9)
-    assert converter.delayed(front, edges, lambda moments: np.zeros_like(moments)) == pytest.approx(edges - 2e-9)
+    rising = converter.delayed(front, edges, lambda moments: 0.5 + 1e3 * (moments - 100e-9))
+    falling = converter.delayed(front, edges, lambda moments: 0.5 - 1e3 * (moments - 100e-9))
+    assert rising[0] == pytest.approx(edges[0] - 7e-9, abs=0.1e-9)
+    assert falling[0] == pytest.approx(edges[0] - 9e-9, abs=0.1e-9)
+    # a negative input that grows in magnitude rises
+    away = converter.delayed(front, edges, lambda moments: -0.5 - 1e3 * (moments - 100e-9))
+    assert away[0] == pytest.approx(edges[0] - 7e-9, abs=0.1e-9)
