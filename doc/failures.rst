@@ -230,6 +230,22 @@ One tracking delay for every level
    at each sample's routed level, which lowered its SFDR at tt from 62.0 to
    60.3 dB before the circuit changes (model_blocks, tt).
 
+The model's tracking delay left out the top-plate switches
+   The model took its tracking delay from a small-signal run of the front end
+   (5.6 to 6.3 ns at slow and cold), measured from the input to the follower
+   outputs, while what the converter samples is what the top plates hold when
+   their switches open, about 2.5 ns after SMP falls at slow and cold. On the
+   tone bench the transistor codes sat 3.4 ns behind the tone and the model's
+   5.9 ns, so about 4 LSB apart near the zero crossings, and the SNDR agreed
+   within 2.7 dB only because the two errors happened to be of a size. The
+   model now takes its delay from a block run of ramps at 4 V/us through the
+   sampling edge (model_track), 2.8 to 3.7 ns at slow and cold. A falling routed
+   magnitude lags about 0.35 ns more than a rising one, because each follower's
+   current source alone pulls its output back, and the delay grows toward zero,
+   where the swap switches are weakest. With the delay by routed level and
+   direction the model's codes are within 1 LSB of the transistors' on every
+   sample of the slow and cold tone run, and the SNDR gap fell to 1.08 dB.
+
 The dc runs at fast and hot found their operating point only through the transient fallback
    Before the first frame TRK and SMP are low, so the CDAC top plates and
    half-unit midpoints float on leakage and the 1 TOhm shunts. The nodesets on

@@ -120,22 +120,33 @@ listed as it comes out.
 ### Model, logic and flow
 
 The converter model (`model/`) follows the signal path of the architecture:
-the follower pair's measured transfer, the input network's tracking delay,
-the swap decision at the last strobe with its offset, the settling residue,
-the CDAC thresholds, the main comparator's offset and noise, kT/C, and the
-offset estimate, subtraction, complement and rounding exactly as `fs_sar` does
-them. The model bench runs four short block decks at its corner (follower
-transfer, settling and the swap kick, both comparators with a `.noise`
-estimate of the main comparator's noise, and the CDAC thresholds with their
-real switches), reads the CDAC capacitors from the netlist, and makes one
-whole-converter dc run beside them, which stops after the eight DC inputs. It
-then converts a 4096-sample coherent tone at -1 dBFS in bin 2047 (999.5 kHz,
-noise seed 1) and the eight DC inputs. The block parameters are nominal, so the model's SNDR is that of a die without
+the follower pair's measured transfer, the input network's tracking delay by
+routed level and direction, the swap decision at the last strobe with its
+offset, the sampled excess of the swap strobes, the settling residue, the
+CDAC thresholds, the main comparator's offset and noise, kT/C, and the offset
+estimate, subtraction, complement and rounding exactly as `fs_sar` does them.
+The model bench runs six short block decks at its corner, one after another:
+the follower transfer (`model_front`), settling residues (`model_settle`),
+both comparators with a `.noise` estimate of the main comparator's noise
+(`model_comparator`), the CDAC thresholds with their real switches
+(`model_cdac`), the kick deck's ten DC levels (`kick`), and ramps of 4 V/us
+through the sampling edge (`model_track`). It reads the CDAC capacitors from
+the netlist and makes one whole-converter dc run beside them, which stops
+after the eight DC inputs. It then converts a 4096-sample coherent tone at
+-1 dBFS in bin 2047 (999.5 kHz, noise seed 1) and the eight DC inputs. The
+block parameters are nominal, so the model's SNDR is that of a die without
 mismatch. The bench `model_blocks` runs the same model from the block decks
 alone, without the dc run and the agreement figure, at the typical corner,
 which is where the planted CDAC fault is simulated (row `sfdr_typ`). The
 code-dependent part of the main comparator's trip point with floating top
 plates (up to 0.6 mV, doc/failures.rst) is not in it.
+
+The model's delay is measured from the input at the source to what the top
+plates hold, so it counts the top-plate switches' opening after SMP. At slow
+and cold it is 2.8 to 2.9 ns for a rising magnitude and 3.1 to 3.7 ns for a
+falling one, longest near zero. The small-signal delay to the follower outputs
+is about 5.9 ns there, and an earlier model that used it sat about 4 LSB off
+the transistors near every zero crossing (doc/failures.rst).
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -146,11 +157,25 @@ plates (up to 0.6 mV, doc/failures.rst) is not in it.
 
 At ss_cold and ff_hot the agreement sits at the row's limit with no margin.
 
-The step near magnitude 256 at the typical corner (design review, DR13) is the
-swap comparator's kick at its last strobe, which the 5 kOhm inputs have not
-recovered from at the sampling edge. The model carries the measured excess,
-and without it SFDR at tt would be 78.6 dB against 62.0 dB. The circuit is
-unchanged.
+The step near magnitude 256 at the typical corner (design review, DR13) was
+the swap comparator's kick at its last strobe, held high past the sampling
+edge. The swap comparator's gates now leave the inputs through series switches
+(`cells/fs_swapiso.spice`) about 3 ns into each strobe, and the kick deck puts
+what is left below 0.08 LSB at every level and corner (row `swap_kick`).
+
+### Tone on transistors
+
+The tone bench (`benches/tone.sp`, run by `scripts/tone_bench.sh`) checks the
+model on a moving input. It puts a coherent -1 dBFS tone in bin 29 of 64
+(906.25 kHz, phase 0.613 rad) through the whole converter on transistors, in
+eight chunks of eight samples that run side by side, each from its own settled
+start and two offset frames, with its tone switched on after them. The model
+converts the same sampling instants, noiseless, with the same frame history,
+from its block decks run in the same bench, and takes nothing from the chunks
+but the instants. Row `tone_agreement` holds the two SNDR figures within 1 dB
+at slow and cold in CI, and `make tone` runs all three corners.
+
+TONE_TABLE
 
 The logic testbench (`benches/fs_sar_tb.sv`) answers every main comparator
 strobe from a converter model in SystemVerilog reals and checks DOUT, DVALID
