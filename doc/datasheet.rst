@@ -372,9 +372,13 @@ layout scripts.
 Known limits
 ------------
 
-The swap comparator's last strobe kicks the inputs 15.6 ns before sampling,
-and through a 5 kOhm source the kick has not died out at the sampling edge,
-so inputs above about 0.5 V sample up to 2.8 mV high at tt. This sets the
-SFDR (62.0 dB, against 78.6 dB without it in the model). The main comparator's
-offset moves with its common mode by up to 0.39 mV (worst of 30 samples at
-slow and cold), more than the quarter LSB the design review allows.
+The model's noiseless SNDR on the tone bench's 64 samples is 1.08 dB above the
+transistors' at slow and cold, against the 1 dB that its row allows, and 5.0
+and 3.6 dB below them at typical and at fast and hot, although every model
+code lies within 1 LSB of the transistors' at all three corners. Near an ideal
+quantizer a few codes one LSB apart move a 64-sample SNDR by several decibels,
+so 64 samples are too few to confirm the model's SNDR to 1 dB (tone runs of
+this version at each corner, with the model's track deck run on the same
+netlists). The main comparator's offset moves with its common mode by up to
+0.39 mV (worst of 30 samples at slow and cold), more than the quarter LSB the
+design review allows.

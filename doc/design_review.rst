@@ -204,7 +204,11 @@ switches open. The second review read the converter with both in place.
        whole converter in eight chunks side by side, and the model converts
        the same instants from its block decks alone. The model now takes the
        tracking delay at each sample's level and the sampled excess from the
-       kick run's ten levels. The remaining gap is TONE_GAP_TEXT
+       kick run's ten levels. The remaining gap at slow and cold is 1.08 dB against 1 dB, with every model code
+       within 1 LSB of the transistors'. At 64 samples a few codes one LSB
+       apart move the SNDR by several decibels (5.0 dB at typical, the model
+       below the transistors), so the bench cannot yet confirm the model to
+       1 dB. Both stand in ``signoff/pending``.
      - Row ``tone_agreement`` at slow and cold in CI, and ``make tone`` at
        the other two corners (README).
    * - DR15

@@ -175,7 +175,24 @@ from its block decks run in the same bench, and takes nothing from the chunks
 but the instants. Row `tone_agreement` holds the two SNDR figures within 1 dB
 at slow and cold in CI, and `make tone` runs all three corners.
 
-TONE_TABLE
+The figures below come from the tone bench of this version at each corner
+(`signoff sim signoff/fagus_swap.toml tone --corner C`), transistors on the
+extracted swap switches and followers and the schematic of the rest. The
+model's figures were computed again in each run folder after its track deck
+was run by hand on that run's netlist, because the runs were made while the
+track deck was added. CI's own run at slow and cold is in the results table.
+
+| Corner | Transistors SNDR, SFDR (dB) | Model SNDR, SFDR (dB) | SNDR gap | Codes apart, rms and largest (LSB) |
+|---|---|---|---|---|
+| ss_cold | 53.57, 58.46 | 54.65, 59.65 | 1.08 dB | 0.66, 1 |
+| tt | 58.61, 63.47 | 53.60, 56.07 | 5.01 dB | 0.64, 1 |
+| ff_hot | 60.86, 66.19 | 57.30, 62.34 | 3.56 dB | 0.50, 1 |
+
+Every model code is within 1 LSB of the transistors' at every corner, but at
+64 samples a few codes one LSB apart move the SNDR by several decibels, so the
+bench does not yet confirm the model's SNDR to 1 dB (`signoff/pending`). Before
+the circuit changes, the same bench gave 51.53 dB on transistors at slow and
+cold against the model's 57.07 dB.
 
 The logic testbench (`benches/fs_sar_tb.sv`) answers every main comparator
 strobe from a converter model in SystemVerilog reals and checks DOUT, DVALID
@@ -265,8 +282,11 @@ make test    # measurement tests, signoff run on each configuration, the open it
 
 `.ci/run` installs what CI needs and calls `make test`. `make plots` redraws
 the datasheet's plots from the model bench's typical run that `make test`
-leaves (it needs matplotlib, which CI does not install). Three more targets
-make the records that CI does not: `make comparator` (the comparators at slow
+leaves (it needs matplotlib, which CI does not install). Five more targets
+make the records that CI does not: `make tone` (the tone bench at all three
+corners), `make sweep` (the same bench with a slow tone in bin 3, at slow and
+cold and typical, as a static sweep of the transfer on transistors; not run for
+this version), `make comparator` (the comparators at slow
 and cold, nominal and with 30 samples), `make crossings` (each block's
 shortest bench at the crossings) and `make modes` (the converter at input
 common mode 0.58 V and 0.62 V, one input held for four frames, and reset
@@ -278,11 +298,11 @@ during the supply ramp with overload frames).
 | `layout/` | KLayout scripts that draw fs_swap and fs_followers from the kit's PCells |
 | `rtl/fs_sar.sv` | conversion control, clock-gated |
 | `benches/` | ngspice decks, one for each bench in the configurations |
-| `measure/` | figures computed from what the decks write (code error, settling error, offset referral, power) |
+| `measure/` | figures computed from what the decks write (code error, settling error, offset referral, power, the kick's excess, the tone record) |
 | `model/` | converter model of one corner, run by `scripts/model_bench.sh` for the model and model_blocks benches |
 | `flow/` | stock OpenROAD flow configuration and its script |
 | `budget/budget.py` | noise and distortion budget against the SNDR row |
-| `scripts/` | synthesis onto the kit's standard cells, the extracted netlists with each device's fingers merged back, the model bench's runs, and the datasheet's plots |
+| `scripts/` | synthesis onto the kit's standard cells, the extracted netlists with each device's fingers merged back and the well junctions added, the model and tone benches' runs, and the datasheet's plots |
 | `signoff/` | configurations (the converter, and each drawn block), the copy of the locked limits, the open items |
 | `sweeps/` | the crossing corners for `make crossings` |
 | `doc/` | datasheet, design review, design failures, comparator figures, crossings, plots and layout pictures |
