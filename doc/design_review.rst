@@ -219,8 +219,11 @@ switches open. The second review read the converter with both in place.
      - serious
      - ``fs_swapiso`` opens series switches between the inputs and the swap
        comparator's gates about 3 ns into each strobe and closes them when
-       the strobe falls. The excess is below 0.08 LSB at every level and
-       corner (kick bench).
+       the strobe falls. The excess fell from 1.9 to 0.078 LSB at slow and
+       cold and is below 0.05 LSB at the other corners (kick bench). After the
+       CDAC's fixed caps were cut for the new follower gain it reads
+       0.1008 LSB at 0.78 V at slow and cold, just over the row, and stands
+       in ``signoff/pending``.
      - Row ``swap_kick`` (at most 0.1 LSB, every corner), from the kick deck
        that the model bench runs, with ten levels that are not dc inputs.
    * - DR16

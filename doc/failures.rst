@@ -220,7 +220,33 @@ Swap comparator kick while its last strobe is held
    through the 5 kOhm source up to the sampling edge, which holds that input
    about 4 mV low. The swap comparator's gates now leave the inputs through
    series switches about 3 ns into each strobe (fs_swapiso), and the excess is
-   below 0.08 LSB at every level and corner.
+   below 0.08 LSB at every level and corner on that circuit.
+
+The kick's excess back at the row's limit after the CDAC change
+   Cutting the CDAC's fixed caps for the new follower gain put the kick's
+   largest excess at slow and cold at 0.1008 LSB, at 0.78 V, against the
+   0.1 LSB row and 0.078 LSB before (model bench at ss_cold, kick deck). Input
+   switches of half the width gave 0.1003 LSB at the same level, while tt and
+   ff_hot stayed below 0.052 LSB, so what is left at the top of the range does
+   not come through the switches. Not fixed. Opening the switches earlier in
+   the strobe is the next thing to try, with the swap decision checked at its
+   slowest.
+
+Tone bench over its CPU budget
+   A chunk of eight samples after eight offset frames took 15.6 to 18.1
+   minutes of CPU at slow and cold with ``reltol=3e-4``, 137 core-minutes for
+   the bench. Two offset frames (a build of the logic for the tone bench; the
+   product keeps eight) and the tone switched on after them, at ngspice's
+   default tolerance, brought a chunk to about 11.5 minutes with all cores
+   busy, about 100 core-minutes in all. The moving input costs about twice as
+   much per microsecond as the dc bench's held inputs.
+
+Sixty-four samples too few to compare SNDR to a decibel
+   At typical and at fast and hot every model code lies within 1 LSB of the
+   transistors' on the tone bench, yet the 64-sample SNDR differs by 5.0 and
+   3.6 dB, the model below the transistors. Near an ideal quantizer a few
+   codes one LSB apart move so short a record by several decibels. Not fixed,
+   because four times the samples does not fit in CI.
 
 One tracking delay for every level
    The model took the input network's tracking delay as the mean of three

@@ -161,7 +161,10 @@ The step near magnitude 256 at the typical corner (design review, DR13) was
 the swap comparator's kick at its last strobe, held high past the sampling
 edge. The swap comparator's gates now leave the inputs through series switches
 (`cells/fs_swapiso.spice`) about 3 ns into each strobe, and the kick deck puts
-what is left below 0.08 LSB at every level and corner (row `swap_kick`).
+what was left at 0.078 LSB at slow and cold and below 0.05 LSB at the other
+corners. Since the CDAC's fixed caps were cut for the new follower gain, it
+reads 0.1008 LSB at 0.78 V at slow and cold, just over row `swap_kick`
+(`signoff/pending`).
 
 ### Tone on transistors
 
