@@ -39,47 +39,44 @@ schematics with estimated wire loads in `cells/fs_adc.spice`.
 
 ## Results
 
-Every figure below comes from one run of the README's test command on a clean
-clone of commit 2062ab5 (`.ci/run` on 2026-12-23, `SIGNOFF PASS` for all three
-configurations), so from CI's own `signoff run`. Later commits change
-documents, the open items and one test's name only. The follower pair and the swap switches come from
-their extraction in every row, and the other blocks from their schematics with
-estimated wire loads. Model rows come from the model bench at the same corner.
-The report of that run is `build/signoff/fagus_swap/report.json`, and only its
-last line decides what is signed off. The datasheet is `doc/datasheet.rst`.
+This version's fresh-clone CI run (`.ci/run` on commit 1956ff1, with
+`../shared` beside it and an empty HOME) had not finished when this page was
+written, and its verdict is not known here. The table gives the figures of its
+runs that had finished (CI), and the other rows from the named runs of this
+version. Rows marked "earlier" still carry the clean-clone CI run of 2062ab5,
+on the circuit before the isolated-well followers, the swap comparator's
+input switches and the CDAC's new fixed caps, and have not been rerun here.
+The follower pair and the swap switches come from their extraction in every
+row, and the other blocks from their schematics with estimated wire loads.
 
-| Row | Limit | tt | ss_cold | ff_hot | Worst, margin | Bench |
-|---|---|---|---|---|---|---|
-| Code error, eight DC inputs and the late sign change, nominal | 2 LSB | 0.80 | | | 0.80, 1.20 LSB | dc |
-| The same, three mismatch samples at each corner | 4 LSB | 0.85 | 1.59 | 0.64 | 1.59, 2.41 LSB | dc |
-| Codes at +/-0.80 V against the fitted gain (own row), three samples | 4 LSB | 1.74 | 0.74 | 0.45 | 1.74, 2.26 LSB | dc |
-| Residual pair offset, sigma of 30 samples | 5 mV (stretch 2.5 mV) | 1.83 mV | | | 1.83, 3.17 mV (stretch 0.67 mV) | offset |
-| Follower settling, full-scale steps and the late swap flip | 0.5 LSB | 0.033 | 0.248 | 0.018 | 0.248, 0.252 LSB | settle |
-| Follower VGS + VDSAT at zero input | 0.54 V | | 0.517 | | 0.517, 0.023 V | headroom |
-| Reference start-up to 1%, fast and slow ramps | 2 us | 0.81 | 0.99 | 0.62 | 0.99, 1.01 us | startup |
-| Reference restart after supply dips (own row) | 2 us | 0.81 | 0.96 | 0.64 | 0.96, 1.04 us | dip |
-| Total power, 2 MS/s, normal frames | 400 uW | 305.4 | | | 305.4, 94.6 uW | power |
-| Follower time constant into CM (fs_followers, drawn block alone) | 2.2 ns | 1.55 | 1.52 | 1.64 | 1.64, 0.56 ns | follower_tau |
-| Swap switch on-resistance at 0.6 V (fs_swap, drawn block alone) | 3 kOhm | 0.34 | 1.81 | 0.11 | 1.81, 1.19 kOhm | fs_swap_ron |
-| SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54 dB) | 56.63 | 55.81 | 57.09 | 55.81, 5.81 dB (stretch 1.81 dB) | model |
-| SFDR, same tone (model) | 56 dB | 62.01 | 60.64 | 68.80 | 60.64, 4.64 dB | model |
-| SFDR of the model from its block decks alone (own row, where the CDAC fault is simulated) | 56 dB | 62.01 | | | 62.01, 6.01 dB | model_blocks |
-| Model against the transistor dc run, eight DC inputs | 1 LSB | 0 | 1 | 1 | 1, 0 LSB | model |
-| Logic testbench failures | 0 | 0 | | | 0 | logic |
-| Outputs unknown after reset (Icarus) | 0 | 0 | | | 0 | logic |
-| Setup slack, worst of slow and fast, 5% derate | 0 ns | 4.57 | | | 4.57 ns | flow |
-| Hold slack, worst of slow and fast, 5% derate | 0 ns | 0.10 | | | 0.10 ns | flow |
-| Routing violations | 0 | 0 | | | 0 | flow |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Code error, eight DC inputs, late sign change and common-mode step, nominal | 2 LSB | 0.40 | | | dc, CI |
+| The same, three mismatch samples | 4 LSB | 0.40 | 0.94 | 0.85 (one sample of three) | dc, CI |
+| Codes at +/-0.80 V against the fitted gain (own row) | 4 LSB | 0.01 | 0.15 | 0.34 (one sample of three) | dc, CI |
+| Common-mode step frame, +0.25 V, off the fit | in the rows above | 0.00 | -0.94 | -0.27 | dc, CI |
+| Residual pair offset, sigma | 5 mV (stretch 2.5) | 1.66 mV (29 of 30 samples) | | | offset, CI |
+| Follower VGS + VDSAT at zero input | 0.54 V | | 0.517 | | headroom, CI |
+| Follower settling | 0.5 LSB | 0.008 | 0.178 | | settle at a5d444d, before the CDAC change |
+| Follower time constant (fs_followers, drawn, biased from fs_iref) | 2.2 ns | 1.51 | 1.71 | 1.30 | follower_tau at a5d444d |
+| Swap kick's sampled excess (own row) | 0.1 LSB | 0.048 | 0.1008 (missed) | 0.033 | tt, ff_hot: kick bench before the CDAC change; ss_cold: model bench at ss_cold |
+| SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54) | | 53.46 | | model bench at ss_cold |
+| SFDR, same tone (model) | 56 dB | | 58.09 | | model bench at ss_cold |
+| Model against the transistor dc run | 1 LSB | | 0 | | model bench at ss_cold |
+| Tone: model SNDR against transistors (own row) | 1 dB | 5.01 (recorded) | 1.08 (missed) | 3.56 (recorded) | tone bench, below |
+| Reference start-up, supply dips, power, logic, flow | | | | | earlier |
 
-The four planted faults are caught in the same run: a shorted reference
-resistor (headroom), a shortened gate stub in the fs_followers layout (LVS),
-DOUT written as SWAP then nine bits (logic testbench, 37 failures) and 16 unit
-capacitors missing from the MSB (model SFDR at tt, 41.6 dB, from the model's
-block decks alone). Note that the three dc runs at ff_hot found their
-operating point only through ngspice's transient fallback after gmin and
-source stepping failed, which signoff notes. Their codes are
-within the rows and follow eight offset frames, but the fallback was not
-removed.
+The model bench at ss_cold is `signoff sim signoff/fagus_swap.toml model
+--corner ss_cold` on this version's circuit and model. The dc runs at every
+corner reached their operating point without ngspice's transient fallback.
+
+The four planted faults were caught in the clean-clone CI run of 2062ab5: a
+shorted reference resistor (headroom), a shortened gate stub in the
+fs_followers layout (LVS, regenerated for the isolated wells and caught again
+by `signoff run signoff/fs_followers.toml` at a5d444d), DOUT written as SWAP
+then nine bits (logic testbench) and 16 unit capacitors missing from the MSB
+(model SFDR at tt from the model's block decks alone). This version's faults
+run after its spec check, which had not finished when this page was written.
 
 The two drawn blocks' own rows run on their Magic extraction in their own
 configurations, which also pass DRC and LVS.
@@ -94,11 +91,12 @@ and half the row's margin is left there. The offset row has not been rerun on th
 common-mode sense was added, and its earlier schematic figure (1.62 mV) belongs
 to the circuit without it.
 
-Gain error against the nominal 1.85 mV LSB is -0.73% at the typical
-corner (dc bench, nominal), reported and not judged.
+Gain error against the nominal 1.85 mV LSB is +0.1% at the typical corner
+(model_blocks at tt, after the CDAC's fixed caps were cut) and +0.43% at slow
+and cold (model bench), reported and not judged.
 
-Power breaks down as follows at the typical corner (power bench, nominal,
-extracted core). The converter runs over seven normal frames at 2 MS/s with a
+Power broke down as follows at the typical corner in the CI run of 2062ab5
+(power bench, nominal, extracted core), before fs_swapiso was added. The converter runs over seven normal frames at 2 MS/s with a
 near-Nyquist -1 dBFS tone and the swap comparator strobing, and the
 clock-gated logic's standard cells run one normal frame on their own supply.
 
