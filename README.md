@@ -254,6 +254,16 @@ takes about 15 minutes of one core for each of its four converter runs,
 `make comparator` about 50 minutes (30 samples), and `make crossings` about
 15 minutes, all three measured on the machine of f59da3b's CI run.
 
+This version adds the tone bench at slow and cold (eight chunks of about 11.5
+minutes of CPU each with all cores busy, about 100 core-minutes with its block
+decks), and two block decks to every model run, the kick deck (about 6 minutes
+of CPU) and the track deck (about 4 minutes), so a model run's block decks
+now take longer than its dc deck. In this version's fresh-clone CI run the
+dc runs took 19 to 22 minutes each, against 7.8 to 9.7 in the run of 2062ab5,
+because the benches now ask for more processes than there are cores; that run
+had not finished after 38 minutes, so CI is well over its 30-minute aim
+(`signoff/pending`).
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
