@@ -203,7 +203,11 @@ Results
 -------
 
 Every figure below comes from one clean-clone run of ``.ci/run`` on commit
-2062ab5 (2026-12-23, ``SIGNOFF PASS`` for all three configurations). The
+2062ab5 (2026-12-23, ``SIGNOFF PASS`` for all three configurations), on the
+circuit before the NMOS followers moved into isolated p-wells, the swap
+comparator got its input switches and the CDAC's fixed caps were cut. The
+figures of this version's runs are in the README, and this table is to be
+replaced from its first complete CI run. The
 follower pair and the swap switches come from their extraction in every
 converter bench, and the other blocks from their schematics with estimated
 wire loads. Model figures come from the model bench, whose block parameters
