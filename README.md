@@ -57,7 +57,7 @@ row, and the other blocks from their schematics with estimated wire loads.
 | Common-mode step frame, +0.25 V, off the fit | in the rows above | 0.00 | -0.94 | -0.27 | dc, CI |
 | Residual pair offset, sigma | 5 mV (stretch 2.5) | 1.66 mV (29 of 30 samples) | | | offset, CI |
 | Follower VGS + VDSAT at zero input | 0.54 V | | 0.517 | | headroom, CI |
-| Follower settling | 0.5 LSB | 0.008 | 0.178 | | settle at a5d444d, before the CDAC change |
+| Follower settling | 0.5 LSB | 0.036 | 0.014 | 0.029 | settle, CI |
 | Follower time constant (fs_followers, drawn, biased from fs_iref) | 2.2 ns | 1.51 | 1.71 | 1.30 | follower_tau at a5d444d |
 | Swap kick's sampled excess (own row) | 0.1 LSB | 0.048 | 0.1008 (missed) | 0.033 | tt, ff_hot: kick bench before the CDAC change; ss_cold: model bench at ss_cold |
 | SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54) | | 53.46 | | model bench at ss_cold |
