@@ -59,15 +59,17 @@ row, and the other blocks from their schematics with estimated wire loads.
 | Follower VGS + VDSAT at zero input | 0.54 V | | 0.517 | | headroom, CI |
 | Follower settling | 0.5 LSB | 0.036 | 0.014 | 0.029 | settle, CI |
 | Follower time constant (fs_followers, drawn, biased from fs_iref) | 2.2 ns | 1.51 | 1.71 | 1.30 | follower_tau at a5d444d |
-| Swap kick's sampled excess (own row) | 0.1 LSB | 0.048 | 0.1008 (missed) | 0.033 | tt, ff_hot: kick bench before the CDAC change; ss_cold: model bench at ss_cold |
-| SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54) | | 53.46 | | model bench at ss_cold |
-| SFDR, same tone (model) | 56 dB | | 58.09 | | model bench at ss_cold |
-| Model against the transistor dc run | 1 LSB | | 0 | | model bench at ss_cold |
+| Swap kick's sampled excess (own row) | 0.1 LSB | 0.050 | 0.1008 (missed) | 0.052 | kick deck in the model bench, CI |
+| SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54) | 56.77 | 53.46 | 57.28 | model, CI |
+| SFDR, same tone (model) | 56 dB | 63.59 | 58.09 | 66.30 | model, CI |
+| Model against the transistor dc run | 1 LSB | 1 | 0 | 1 | model, CI |
 | Tone: model SNDR against transistors (own row) | 1 dB | 5.01 (recorded) | 1.08 (missed) | 3.56 (recorded) | tone bench, below |
-| Reference start-up, supply dips, power, logic, flow | | | | | earlier |
+| Reference start-up, fast and slow ramps | 2 us | 0.81 | 0.98 | 0.63 | startup, CI |
+| Reference restart after supply dips (own row) | 2 us | 0.80 | 0.96 | 0.62 | dip, CI |
+| Logic testbench failures, outputs unknown after reset | 0 | 0, 0 | | | logic, CI |
+| Power, flow slack and routing | | | | | earlier |
 
-The model bench at ss_cold is `signoff sim signoff/fagus_swap.toml model
---corner ss_cold` on this version's circuit and model. The dc runs at every
+The dc runs at every
 corner reached their operating point without ngspice's transient fallback.
 
 The four planted faults were caught in the clean-clone CI run of 2062ab5: a
