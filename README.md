@@ -43,9 +43,7 @@ This version's fresh-clone CI run (`.ci/run` on commit 1956ff1, with
 `../shared` beside it and an empty HOME) had not finished when this page was
 written, and its verdict is not known here. The table gives the figures of its
 runs that had finished (CI), and the other rows from the named runs of this
-version. Rows marked "earlier" still carry the clean-clone CI run of 2062ab5,
-on the circuit before the isolated-well followers, the swap comparator's
-input switches and the CDAC's new fixed caps, and have not been rerun here.
+version.
 The follower pair and the swap switches come from their extraction in every
 row, and the other blocks from their schematics with estimated wire loads.
 
@@ -67,7 +65,8 @@ row, and the other blocks from their schematics with estimated wire loads.
 | Reference start-up, fast and slow ramps | 2 us | 0.81 | 0.98 | 0.63 | startup, CI |
 | Reference restart after supply dips (own row) | 2 us | 0.80 | 0.96 | 0.62 | dip, CI |
 | Logic testbench failures, outputs unknown after reset | 0 | 0, 0 | | | logic, CI |
-| Power, flow slack and routing | | | | | earlier |
+| Total power, 2 MS/s, normal frames | 400 uW | 309.1 | | | power, CI |
+| Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 4.57, 0.10, 0 | | | flow, CI |
 
 The dc runs at every
 corner reached their operating point without ngspice's transient fallback.
@@ -98,7 +97,8 @@ Gain error against the nominal 1.85 mV LSB is +0.1% at the typical corner
 and cold (model bench), reported and not judged.
 
 Power broke down as follows at the typical corner in the CI run of 2062ab5
-(power bench, nominal, extracted core), before fs_swapiso was added. The converter runs over seven normal frames at 2 MS/s with a
+(power bench, nominal, extracted core), before fs_swapiso was added. This
+version's CI run gives 309.1 uW in all. The converter runs over seven normal frames at 2 MS/s with a
 near-Nyquist -1 dBFS tone and the swap comparator strobing, and the
 clock-gated logic's standard cells run one normal frame on their own supply.
 
