@@ -113,7 +113,7 @@ modes: all
 
 # the tone bench at every corner, and a slow tone as a fine static sweep of the
 # transfer; TONE_JOBS chunks run side by side
-TONE_JOBS ?= 4
+TONE_JOBS ?= 5
 
 tone: all
 	TONE_JOBS=$(TONE_JOBS) signoff sim $(CONFIG) tone --corner tt,ss_cold,ff_hot -j 1 --out build/sweeps/tone

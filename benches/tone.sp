@@ -6,7 +6,7 @@ fagus-swap tone: whole converter, offset frames, then one chunk of a coherent to
 * tone and chunk
 * The bench sets these again for each chunk. Chunk k converts global samples
 * k*n to k*n+n-1 of one record, so its tone runs k*n frames ahead.
-.param chunk=0 chunk_samples=8 tone_bin=29 tone_samples=64 tone_phase=0.613 tone_dbfs=-1
+.param chunk=0 chunk_samples=16 tone_bin=29 tone_samples=64 tone_phase=0.613 tone_dbfs=-1
 .param frame=500n tone_amplitude={0.8*pwr(10, tone_dbfs/20)} tone_frequency={tone_bin/(tone_samples*frame)}
 .param tone_lead={chunk*chunk_samples*frame}
 .csparam stop_time={(2+chunk_samples)*frame}

@@ -201,14 +201,16 @@ switches open. The second review read the converter with both in place.
      - serious
      - The tone bench (``benches/tone.sp``, ``scripts/tone_bench.sh``) puts a
        64-sample tone in bin 29 (906.25 kHz, phase 0.613 rad) through the
-       whole converter in eight chunks side by side, and the model converts
+       whole converter in four chunks side by side, and the model converts
        the same instants from its block decks alone. The model now takes the
-       tracking delay at each sample's level and the sampled excess from the
-       kick run's ten levels. The remaining gap at slow and cold is 1.08 dB against 1 dB, with every model code
-       within 1 LSB of the transistors'. At 64 samples a few codes one LSB
-       apart move the SNDR by several decibels (5.0 dB at typical, the model
-       below the transistors), so the bench cannot yet confirm the model to
-       1 dB. Both stand in ``signoff/pending``.
+       tracking delay at each sample's level and direction from ramps through
+       the sampling edge, and the sampled excess from the kick run's ten
+       levels. At slow and cold the two SNDR figures are 0.98 dB apart, with
+       every model code within 1 LSB of the transistors'. At 64 noiseless
+       samples the offset estimate is one DAC word, so the record moves with
+       where the offset frame falls in its half-LSB bin, which the model
+       places within 0.15 of the next word at typical and at fast and hot
+       (``signoff/pending``, doc/failures.rst).
      - Row ``tone_agreement`` at slow and cold in CI, and ``make tone`` at
        the other two corners (README).
    * - DR15
@@ -222,8 +224,11 @@ switches open. The second review read the converter with both in place.
        the strobe falls. The excess fell from 1.9 to 0.078 LSB at slow and
        cold and is below 0.05 LSB at the other corners (kick bench). After the
        CDAC's fixed caps were cut for the new follower gain it reads
-       0.1008 LSB at 0.78 V at slow and cold, just over the row, and stands
-       in ``signoff/pending``.
+       0.1008 LSB at 0.78 V at slow and cold, just over the row. Switches of
+       half the width (0.1003 LSB) and switches opened before the strobe
+       (0.0009 LSB, but the swap comparator then stalled at 0.6 V of common
+       mode with its gates floating) were not kept, and the row stands in
+       ``signoff/pending`` after three attempts.
      - Row ``swap_kick`` (at most 0.1 LSB, every corner), from the kick deck
        that the model bench runs, with ten levels that are not dc inputs.
    * - DR16
@@ -235,7 +240,7 @@ switches open. The second review read the converter with both in place.
      - The NMOS followers, main and replica, sit in isolated p-wells with the
        body on the source (gN 0.939, gP 0.958 at typical). The fixed CDAC
        caps were cut by 26 units a half to keep the range above full scale.
-     - The dc bench's frame 19 (+0.25 V with the input common mode stepped up
+     - The dc bench's frame 13 (+0.25 V with the input common mode stepped up
        by 50 mV 200 ns before its sampling edge), inside rows
        ``code_error_typ`` and ``code_error_corners``. The cmrr bench gives the
        datasheet's rejection against frequency.

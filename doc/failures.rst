@@ -232,6 +232,38 @@ The kick's excess back at the row's limit after the CDAC change
    the strobe is the next thing to try, with the swap decision checked at its
    slowest.
 
+Where the kick's excess at slow and cold comes from
+   A kick run at slow and cold that saved every node of both front ends
+   (a copy of the kick deck, by hand, on the netlist of the model bench at
+   ss_cold) shows the strobed front end's high input pulled 92 mV down 1.6 ns
+   after the last strobe rises, through the closed switches, and back within
+   0.02 mV at the sampling edge. What reaches the magnitude goes round: the
+   follower output FN falls 47 mV, couples through the sinks' drains into
+   IBN (-2.8 mV), and the replica followers, which share IBN and drive a
+   lighter load, are still recovering at the edge (RN +0.30 mV, RP -0.13 mV
+   against the unstrobed front end), so the magnitude reads -0.17 mV at
+   0.78 V. A copy of the kick deck with the swap comparator's pair at 20 um
+   gave the same numbers to 1e-9, because the deck's continuation line
+   already sets the swap comparator's own sizes (32 um, 0.4 um); the run is
+   void, not a finding.
+
+Swap comparator isolated before its strobe (third attempt at the kick)
+   fs_swapiso was redrawn to open the switches as CKS rises and to strobe the
+   comparator from a copy of CKS delayed by about 0.3 ns, so that the kick
+   stays on the held gates; the switches closed only after the comparator had
+   reset. On the kick deck at slow and cold the excess fell from 0.1008 to
+   0.0009 LSB at every level. But with the gates floating, the tail's fall
+   pulls both gates down by about 0.3 V at 0.6 V of common mode, and the
+   comparator bench at slow and cold found no trip point between -15 and
+   +15 mV at 0.6 V: the pair starved and the latch had not decided 7 ns into
+   the strobe (it did decide at 1.0 V). A pair of a quarter of the area kicks
+   a quarter as much but doubles the swap offset's sigma (2.1 / 2.9 mV today
+   against a 3.5 mV budget). A sampled copy of the input on a capacitor of a
+   few hundred fF would hold the gates up, but its tracking through the
+   switches would take about 5 ns against the 7.8 ns reset half-cycle. Not
+   kept; fs_swapiso opens its switches 3 ns into the strobe as before, and
+   the row stays open at 0.1008 LSB after three attempts.
+
 Tone bench over its CPU budget
    A chunk of eight samples after eight offset frames took 15.6 to 18.1
    minutes of CPU at slow and cold with ``reltol=3e-4``, 137 core-minutes for
@@ -247,6 +279,23 @@ Sixty-four samples too few to compare SNDR to a decibel
    3.6 dB, the model below the transistors. Near an ideal quantizer a few
    codes one LSB apart move so short a record by several decibels. Not fixed,
    because four times the samples does not fit in CI.
+
+   Reading the records against a sine fit with a step at zero (the
+   magnitude's offset, fitted with the sine) shows where the codes part. The
+   transistors' step is 0.14 LSB at typical, 0.38 at slow and cold and -0.15
+   at fast and hot; the model's is 0.86, 0.28 and 0.49 (tone runs of
+   1956ff1's circuit, model recomputed in each run folder). Without noise the
+   offset frames all give one DAC word, so the offset estimate is that word,
+   quantized to half an LSB, and every code of the record moves with where
+   the offset frame's magnitude falls inside its half-LSB bin. The model puts
+   it at 0.885 of the bin at typical and 0.863 at fast and hot, within
+   0.15 of the next word, where a few tenths of a millivolt between the
+   model's and the transistors' offset-frame magnitude choose the word; at
+   slow and cold it sits at 0.37. The dc runs show the same step: at
+   +/-0.004 V the model reads +/-3 and the transistors +/-2 at typical and at
+   fast and hot. A record that dithers the offset estimate, or a model that
+   takes the offset frame's sampled magnitude from a block run to a tenth of a
+   millivolt, would take this step out of the comparison; neither is built.
 
 One tracking delay for every level
    The model took the input network's tracking delay as the mean of three
@@ -347,6 +396,13 @@ Two offset frames in the dc bench
    strobe of the late sign-change frame, where the eight-frame run, whose
    strobes fall at other times, had converged at every corner and sample. The
    bench keeps the product's eight offset frames.
+
+   Tried again on the circuit with fs_swapiso and the isolated wells (7 us in
+   place of 10 us): at the typical corner the nominal run and its three
+   mismatch samples gave the same codes as the eight-frame deck (code error
+   0.3995 LSB), but at slow and cold the first mismatch sample stopped with
+   the timestep too small at 1.897 us, a main comparator strobe, so the
+   bench keeps its eight offset frames again.
 
 Main comparator offset that moves with the common mode
    The top plates reach 0.48 V at slow and cold, and between 0.72 V and

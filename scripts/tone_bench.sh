@@ -5,7 +5,7 @@ source scripts/ngspice_runs.sh
 
 # tone and chunks
 samples=64
-chunks=8
+chunks=4
 chunk_samples=$((samples / chunks))
 # signoff passes a parameter from --at as a number, so 3 comes as 3.0.
 bin=${SIGNOFF_TONE_BIN:-29}
@@ -16,7 +16,7 @@ if ! [[ $bin =~ ^[0-9]+$ ]]; then
 fi
 phase=0.613
 dbfs=-1
-jobs=${TONE_JOBS:-$chunks}
+jobs=${TONE_JOBS:-$((chunks + 1))}
 
 # decks
 prepare_model_blocks

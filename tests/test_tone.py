@@ -53,7 +53,7 @@ def write_chunks(folder, signal, **changes):
 
 
 FULL = tone.Tone(bin=117, samples=256, chunks=4, phase=0.613, dbfs=0.0)
-BENCH = tone.Tone(bin=29, samples=64, chunks=8, phase=0.613, dbfs=-1.0)
+BENCH = tone.Tone(bin=29, samples=64, chunks=4, phase=0.613, dbfs=-1.0)
 
 
 # transistor record
@@ -74,7 +74,7 @@ def test_record_keeps_the_global_order(tmp_path):
     expected = tone.OFFSET_FRAMES * tone.FRAME_S + SMP_FALL_S + tone.FRAME_S * np.arange(64)
     assert record.instants == pytest.approx(expected, abs=1e-12)
     assert list(record.codes) == list(ideal_codes(BENCH.level(expected)))
-    assert list(np.flatnonzero(record.after_offset)) == list(range(0, 64, 8))
+    assert list(np.flatnonzero(record.after_offset)) == list(range(0, 64, 16))
 
 
 def test_half_amplitude_loses_six_db(tmp_path):
@@ -120,17 +120,17 @@ def test_chunk_out_of_place_fails(tmp_path):
         tone.read_record(tmp_path, BENCH)
 
 
-@pytest.mark.parametrize("frames", [7, 9])
+@pytest.mark.parametrize("frames", [15, 17])
 def test_chunk_with_the_wrong_number_of_samples_fails(tmp_path, frames):
     write_chunks(tmp_path, BENCH)
-    (tmp_path / "tone_5_codes.txt").write_text(chunk_table(BENCH, 5, frames=frames))
+    (tmp_path / "tone_2_codes.txt").write_text(chunk_table(BENCH, 2, frames=frames))
     with pytest.raises(MeasureError):
         tone.read_record(tmp_path, BENCH)
 
 
 def test_missing_chunk_fails(tmp_path):
     write_chunks(tmp_path, BENCH)
-    (tmp_path / "tone_7_codes.txt").unlink()
+    (tmp_path / "tone_3_codes.txt").unlink()
     with pytest.raises(MeasureError):
         tone.read_record(tmp_path, BENCH)
 
@@ -225,14 +225,15 @@ def test_model_starts_each_chunk_from_an_offset_frame():
     firsts = after_offset & (np.arange(signal.samples) > 0)
     assert list(whole[~firsts]) == list(chunked[~firsts])
     assert np.all(np.abs(whole[firsts]) >= np.abs(chunked[firsts]))
-    assert np.sum(np.abs(whole[firsts]) > np.abs(chunked[firsts]) + 1) >= 4
+    assert np.sum(firsts) == 3
+    assert np.sum(np.abs(whole[firsts]) > np.abs(chunked[firsts]) + 1) >= 2
     with pytest.raises(ValueError):
         converter.tone_at(parameters, instants, signal.level, np.roll(after_offset, 1))
 
 
 def test_tone_mode_fails_outside_a_signoff_run(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    arguments = ["tone", "--bin", "29", "--samples", "64", "--chunks", "8", "--phase", "0.613", "--dbfs", "-1"]
+    arguments = ["tone", "--bin", "29", "--samples", "64", "--chunks", "4", "--phase", "0.613", "--dbfs", "-1"]
     assert model_main(arguments) == 1
     with pytest.raises(SystemExit):
         model_main(["tone", "--bin", "29"])

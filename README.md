@@ -171,8 +171,9 @@ reads 0.1008 LSB at 0.78 V at slow and cold, just over row `swap_kick`
 The tone bench (`benches/tone.sp`, run by `scripts/tone_bench.sh`) checks the
 model on a moving input. It puts a coherent -1 dBFS tone in bin 29 of 64
 (906.25 kHz, phase 0.613 rad) through the whole converter on transistors, in
-eight chunks of eight samples that run side by side, each from its own settled
-start and two offset frames, with its tone switched on after them. The model
+four chunks of sixteen samples that run side by side with the block decks,
+each from its own settled start and two offset frames, with its tone switched
+on after them. The model
 converts the same sampling instants, noiseless, with the same frame history,
 from its block decks run in the same bench, and takes nothing from the chunks
 but the instants. Row `tone_agreement` holds the two SNDR figures within 1 dB
