@@ -180,23 +180,29 @@ but the instants. Row `tone_agreement` holds the two SNDR figures within 1 dB
 at slow and cold in CI, and `make tone` runs all three corners.
 
 The figures below come from the tone bench of this version at each corner
-(`signoff sim signoff/fagus_swap.toml tone --corner C`), transistors on the
-extracted swap switches and followers and the schematic of the rest. The
-model's figures were computed again in each run folder after its track deck
-was run by hand on that run's netlist, because the runs were made while the
-track deck was added. CI's own run at slow and cold is in the results table.
+(`signoff sim signoff/fagus_swap.toml tone --corner C --samples 0`, run by
+hand with `TONE_JOBS` set; typical and fast and hot are what `make tone`
+adds), transistors on the extracted swap switches and followers and the
+schematic of the rest, noiseless. CI's own run at slow and cold is in the
+results table.
 
 | Corner | Transistors SNDR, SFDR (dB) | Model SNDR, SFDR (dB) | SNDR gap | Codes apart, rms and largest (LSB) |
 |---|---|---|---|---|
-| ss_cold | 53.57, 58.46 | 54.65, 59.65 | 1.08 dB | 0.66, 1 |
+| ss_cold | 53.67, 58.41 | 54.65, 59.65 | 0.98 dB | 0.68, 1 |
 | tt | 58.61, 63.47 | 53.60, 56.07 | 5.01 dB | 0.64, 1 |
 | ff_hot | 60.86, 66.19 | 57.30, 62.34 | 3.56 dB | 0.50, 1 |
 
-Every model code is within 1 LSB of the transistors' at every corner, but at
-64 samples a few codes one LSB apart move the SNDR by several decibels, so the
-bench does not yet confirm the model's SNDR to 1 dB (`signoff/pending`). Before
-the circuit changes, the same bench gave 51.53 dB on transistors at slow and
-cold against the model's 57.07 dB.
+Every model code is within 1 LSB of the transistors' at every corner. At slow
+and cold the SNDR figures agree within the row's 1 dB; at typical and at fast
+and hot the model reads lower. Without noise the offset frames all give one
+DAC word, so the offset estimate, and with it every code of the record, moves
+by a quarter LSB with where the offset frame's magnitude falls in its half-LSB
+bin. The model puts that point within 0.15 of the next word at typical and at
+fast and hot, where a few tenths of a millivolt choose the word; against a
+sine fit with a step at zero the model's step is 0.86 and 0.49 LSB there and
+the transistors' 0.14 and -0.15 LSB (doc/failures.rst, `signoff/pending`).
+Before the circuit changes, the same bench gave 51.53 dB on transistors at
+slow and cold against the model's 57.07 dB.
 
 The logic testbench (`benches/fs_sar_tb.sv`) answers every main comparator
 strobe from a converter model in SystemVerilog reals and checks DOUT, DVALID
