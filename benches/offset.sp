@@ -45,8 +45,13 @@ rd0 dac_low dac0 200
 * The divider taps find their operating point more reliably from their nominal values.
 .nodeset v(vcm)=0.6 v(xadc.vcmt)=0.7 v(xadc.cms)=0.6
 * Both comparator latches start from a definite state, since a balanced
-* latch can stop the operating point under mismatch.
-.nodeset v(cmp)=0 v(xadc.cmpb)={vdd} v(xadc.swpb)=0 v(swp)={vdd}
+* latch can stop the operating point under mismatch. They are held with .ic,
+* as in the dc bench, and so are the top plates and the half-unit midpoints,
+* which float on leakage before TRK first rises: with nodesets alone, sample 6
+* of 30 at the typical corner found no operating point, by gmin stepping,
+* source stepping or the transient fallback.
+.ic v(cmp)=0 v(xadc.cmpb)={vdd} v(xadc.swpb)=0 v(swp)={vdd}
+.ic v(xadc.topp)={vref*7/12} v(xadc.topn)={vref*7/12} v(xadc.xcdac.mid0)={vref*7/12} v(xadc.xcdac.midgp)={vref*7/12}
 
 xadc vinp vinn vref trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 swp cmp vcm vdd vss fs_adc
 

@@ -376,13 +376,17 @@ layout scripts.
 Known limits
 ------------
 
-The model's noiseless SNDR on the tone bench's 64 samples is 1.08 dB above the
-transistors' at slow and cold, against the 1 dB that its row allows, and 5.0
+On the tone bench's 64 noiseless samples the model's SNDR is 0.98 dB above the
+transistors' at slow and cold, within the 1 dB that its row allows, and 5.0
 and 3.6 dB below them at typical and at fast and hot, although every model
-code lies within 1 LSB of the transistors' at all three corners. Near an ideal
-quantizer a few codes one LSB apart move a 64-sample SNDR by several decibels,
-so 64 samples are too few to confirm the model's SNDR to 1 dB (tone runs of
-this version at each corner, with the model's track deck run on the same
-netlists). The main comparator's offset moves with its common mode by up to
+code lies within 1 LSB of the transistors' at all three corners. Without noise
+the offset estimate is a single DAC word, and the model places the offset
+frame's magnitude within 0.15 of the next word at those two corners, so its
+whole record sits up to a quarter LSB off the transistors' (tone runs of this
+version at each corner). The swap comparator's last strobe leaves 0.1008 LSB
+of sampled excess at 0.78 V at slow and cold, just over the 0.1 LSB that its
+row allows, and below 0.052 LSB at the other corners (kick deck). The static
+sweep at slow and cold converted 62 of its 64 levels, all within 0.64 LSB of a
+sine fit; two of its chunks stopped with the timestep too small. The main comparator's offset moves with its common mode by up to
 0.39 mV (worst of 30 samples at slow and cold), more than the quarter LSB the
 design review allows.

@@ -335,8 +335,21 @@ A tone chunk stopped with the timestep too small at slow and cold
    At ``reltol=1e-3`` a moving input stopped the converter at 334.75 ns, during
    a main comparator strobe in the first offset frame, while the latch started
    to regenerate. Raising the iteration limit did not help, while ``reltol``
-   5e-4 and 3e-4 ran through. The tone deck therefore uses 3e-4. The cause
-   inside the models was not found.
+   5e-4 and 3e-4 ran through, so the tone deck took 3e-4 at first. The cause
+   inside the models was not found. Once the tone was switched on only after
+   the offset frames, the deck went back to ngspice's default 1e-3, at which
+   every chunk of bin 29 has run through at the three corners since.
+
+A sweep chunk stopped with the timestep too small at slow and cold
+   The static sweep (the tone bench with its tone in bin 3, four chunks of
+   sixteen samples) ran at slow and cold. Chunks 1 and 3, whose inputs are
+   each other's negatives, both stopped at 8.678 us with the timestep too
+   small, in the conversion of their last sample, so the bench failed. The 62
+   codes that were converted lie within 0.64 LSB of a sine fit (rms 0.32 LSB),
+   so the transfer has no step left; the step of about 1.6 LSB between 0.50
+   and 0.55 V that the design review found is gone. Not fixed: the stop
+   depends on where a main comparator strobe falls, as in the dc bench's two
+   offset frames above, and no option change was tried.
 
 Layout and extraction
 ---------------------

@@ -164,6 +164,17 @@ edge. The swap comparator's gates now leave the inputs through series switches
 what was left at 0.078 LSB at slow and cold and below 0.05 LSB at the other
 corners. Since the CDAC's fixed caps were cut for the new follower gain, it
 reads 0.1008 LSB at 0.78 V at slow and cold, just over row `swap_kick`
+(`signoff/pending`). What is left reaches the magnitude through IBN and the
+replica followers, which are still recovering at the sampling edge. Switches
+opened before the strobe took the excess to 0.0009 LSB, but the swap
+comparator, its gates floating, then found no trip point at 0.6 V of common
+mode at slow and cold, so that version was not kept (doc/failures.rst).
+
+The static sweep (`make sweep`: the tone bench with its tone in bin 3,
+94 kHz) converted 62 of its 64 levels at slow and cold, all within 0.64 LSB
+of a sine fit (rms 0.32 LSB), so the step that the design review found
+between 0.50 and 0.55 V is gone. Two of its chunks stopped with the timestep
+too small in the conversion of their last sample, so the bench itself failed
 (`signoff/pending`).
 
 ### Tone on transistors
