@@ -460,6 +460,15 @@ No operating point for one offset sample
    The bench now runs on KLU, which solves the operating point of all 30
    samples at the same tolerance.
 
+   Later, with fs_swapiso and the isolated wells, sample 6 of 30 at the
+   typical corner found no operating point in the clean-clone CI run of
+   0136434, the same way, and the spec check failed without a figure for the
+   row. The top plates and half-unit midpoints float on leakage before TRK
+   first rises, as in the dc bench. The offset bench now holds them and both
+   comparator latches with ``.ic`` at VCMT's nominal level, as the dc bench
+   does, and all 30 samples ran (1.68 mV sigma; ``signoff sim ... offset
+   --corner tt --samples 30`` on 900faf4).
+
 CI time
 -------
 

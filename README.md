@@ -53,7 +53,7 @@ row, and the other blocks from their schematics with estimated wire loads.
 | The same, three mismatch samples | 4 LSB | 0.40 | 0.94 | 0.85 (one sample of three) | dc, CI |
 | Codes at +/-0.80 V against the fitted gain (own row) | 4 LSB | 0.01 | 0.15 | 0.34 (one sample of three) | dc, CI |
 | Common-mode step frame, +0.25 V, off the fit | in the rows above | 0.00 | -0.94 | -0.27 | dc, CI |
-| Residual pair offset, sigma | 5 mV (stretch 2.5) | 1.66 mV (29 of 30 samples) | | | offset, CI |
+| Residual pair offset, sigma | 5 mV (stretch 2.5) | 1.68 mV (30 samples) | | | offset, 30 samples by hand on 900faf4 (in CI, sample 6 had found no operating point before the bench's .ic) |
 | Follower VGS + VDSAT at zero input | 0.54 V | | 0.517 | | headroom, CI |
 | Follower settling | 0.5 LSB | 0.036 | 0.014 | 0.029 | settle, CI |
 | Follower time constant (fs_followers, drawn, biased from fs_iref) | 2.2 ns | 1.51 | 1.71 | 1.30 | follower_tau at a5d444d |
