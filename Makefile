@@ -3,14 +3,17 @@ PYTHON ?= python3
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG = signoff/fagus_swap.toml
 
-.PHONY: all rtl synth layout dc flow plots test measure-tests signoff comparator crossings modes tone sweep clean
+.PHONY: all rtl synth layout dc flow plots test measure-tests signoff comparator crossings modes tone sweep overload clean
 
 all: rtl synth layout
 
 # conversion control for d_cosim: as built, without the discarded frames for
 # benches that start from a settled operating point, and starting with a normal
-# frame for the power bench, and with two offset frames for the tone bench
-rtl: build/rtl/fs_sar.vvp build/rtl/fs_sar_settled.vvp build/rtl/fs_sar_normal.vvp build/rtl/fs_sar_tone.vvp
+# frame for the power bench, with two offset frames for the tone bench, and with
+# two offset frames and the wake frames as built for a bench that enters and
+# leaves power-down
+rtl: build/rtl/fs_sar.vvp build/rtl/fs_sar_settled.vvp build/rtl/fs_sar_normal.vvp build/rtl/fs_sar_tone.vvp \
+	build/rtl/fs_sar_wake.vvp
 
 build/rtl/fs_sar.vvp: rtl/fs_sar.sv
 	mkdir -p build/rtl
@@ -21,6 +24,10 @@ build/rtl/fs_sar_settled.vvp: rtl/fs_sar.sv
 	iverilog -g2012 -Wall -P fs_sar.DISCARD_FRAMES=0 -o $@ $<
 
 build/rtl/fs_sar_tone.vvp: rtl/fs_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -P fs_sar.DISCARD_FRAMES=0 -P fs_sar.OFFSET_FRAMES=2 -o $@ $<
+
+build/rtl/fs_sar_wake.vvp: rtl/fs_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -P fs_sar.DISCARD_FRAMES=0 -P fs_sar.OFFSET_FRAMES=2 -o $@ $<
 
@@ -52,7 +59,9 @@ build/layout/%.extracted.spice: build/layout/%.gds scripts/merge_fingers.py scri
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice cells/$*.spice build/layout/$*.merged.spice
 	$(PYTHON) scripts/well_junctions.py build/layout/$*.gds build/layout/$*.merged.spice $@ $(WELL_BIAS_$*)
 
-# conversion control on the kit's cells, as built and as the power bench runs it
+# conversion control on the kit's cells, as built and as the power bench runs it,
+# both with the clock buffers and clock wire of the routed block (flow/clock_tree.txt,
+# refreshed from a routed run with flow/clock_tree.py)
 synth: build/logic/fs_sar_cells.spice build/logic/fs_sar_normal_cells.spice
 
 build/logic/fs_sar.json build/logic/fs_sar_normal.json &: rtl/fs_sar.sv scripts/synth.ys
@@ -60,8 +69,8 @@ build/logic/fs_sar.json build/logic/fs_sar_normal.json &: rtl/fs_sar.sv scripts/
 	cp $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/logic/typ.lib
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth.ys
 
-build/logic/%_cells.spice: build/logic/%.json scripts/cells_to_spice.py
-	$(PYTHON) scripts/cells_to_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice fs_sar $@
+build/logic/%_cells.spice: build/logic/%.json scripts/cells_to_spice.py flow/clock_tree.txt
+	$(PYTHON) scripts/cells_to_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice fs_sar $@ flow/clock_tree.txt
 
 # the eight DC inputs at the typical corner, with their codes
 dc: all
@@ -122,6 +131,11 @@ tone: all
 sweep: all
 	TONE_JOBS=$(TONE_JOBS) signoff sim $(CONFIG) tone --corner ss_cold,tt --at tone_bin=3 -j 1 --out build/sweeps/sweep
 	grep -h "_db = " build/sweeps/sweep/spec/tone/*/command.log
+
+# full scale to the rails on both signs, with OVR, at the slow and fast corners
+overload: all
+	signoff sim $(CONFIG) overload --corner ss_cold,ff_hot --samples 0 -j 2 --out build/sweeps/overload
+	grep -h "^input\|^miss" build/sweeps/overload/spec/overload/*/post.log
 
 clean:
 	rm -rf build

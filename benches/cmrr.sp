@@ -21,7 +21,7 @@ vswap swp 0 0
 vtrack trk 0 {vdd}
 vshort short 0 0
 
-xiref ibn ibp vcm vcmt vref vdd vss fs_iref
+xiref ibn ibp vcm vcmt vref 0 vdd vss fs_iref
 xcmsense vinp vinn cms vss fs_cmsense
 xswap vinp vinn cms gn gp swp trk short vdd vss fs_swap
 xfollow gn gp cms fn fp rn rp ibn ibp vdd vss fs_followers

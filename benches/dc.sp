@@ -3,19 +3,26 @@ fagus-swap dc: whole converter, offset frames, eight DC inputs, a late sign chan
 .include ../cells/fs_adc.spice
 .param vdd=1.2 vref=1.2 cm=0.6
 
-* supplies, reference through its source impedance
+* supplies, and the reference through the network that the datasheet asks for,
+* 100 Ohm from the source and 200 pF at the VREF pin
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vreference vref_source 0 {vref}
-rreference vref_source vref 2
+rreference vref_source vref 100
+creference vref 0 200p
 
 * 64 MHz clock, reset released before the first edge
+* The logic's reset synchronizer needs two edges after RST_N rises, so two early
+* edges at 2.6 and 3.6 ns release it and the first frame still starts at 5 ns.
 vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 7.7125n 15.625n)
-rclock clock_source clock 100
+vsynchronizer synchronizer_source 0 pwl(0 0 2.5n 0 2.6n {vdd} 3n {vdd} 3.1n 0 3.5n 0 3.6n {vdd} 4n {vdd} 4.1n 0)
+bclock clock_joined 0 v=max(v(clock_source), v(synchronizer_source))
+rclock clock_joined clock 100
 * Reset falls after the operating point, so the logic sees its edge.
 vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
 rreset reset_source reset_n 100
 vcal cal 0 0
+vpd pd 0 0
 
 * The run starts from the operating point, so the logic is built without the
 * discarded frames and frames 0 to 7 are the offset frames. Input i is converted
@@ -50,17 +57,17 @@ rminus vinn_source vinn 5k
 .ic v(cmp)=0 v(xadc.cmpb)={vdd} v(xadc.swpb)=0 v(swp)={vdd}
 .ic v(xadc.topp)={vref*7/12} v(xadc.topn)={vref*7/12} v(xadc.xcdac.mid0)={vref*7/12} v(xadc.xcdac.midgp)={vref*7/12}
 
-xadc vinp vinn vref trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 swp cmp vcm vdd vss fs_adc
+xadc vinp vinn vref trk smp cks ckc short pd dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 swp cmp vcm vdd vss fs_adc
 
 * conversion control
-aread [clock reset_n cal swp cmp] [dclock dreset_n dcal dswp dcmp] reader
+aread [clock reset_n cal pd swp cmp] [dclock dreset_n dcal dpd dswp dcmp] reader
 .model reader adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-acontrol [dclock dreset_n dcal dswp dcmp] [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
-+ do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] null control
+acontrol [dclock dreset_n dcal dpd dswp dcmp] [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
++ do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid dovr] null control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fs_sar_settled.vvp"] delay=100p
 adrive [dtrk dsmp dcks dckc dshort dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [trk smp cks ckc short dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] driver
 .model driver dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-aoutput [do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid] [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] driver
+aoutput [do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ddvalid dovr] [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid ovr] driver
 
 
 * The codes need no tighter tolerance than ngspice's default. Note that xtrtol

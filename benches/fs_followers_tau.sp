@@ -8,7 +8,7 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 2
 
 * Bias from the converter's own reference, so the followers run at the corner's current
-xiref ibn ibp vcm_tap vcmt vref vdd vss fs_iref
+xiref ibn ibp vcm_tap vcmt vref 0 vdd vss fs_iref
 
 * Gates at the 0.6 V common mode, each behind a swap switch's 1.8 kOhm,
 * stepped apart by 10 mV at 10 ns

@@ -4,16 +4,18 @@
 module fs_sar_reset_tb;
 
   localparam real ClockPeriod = 15.625;
-  localparam int Outputs = 26;
+  localparam int Outputs = 27;
 
   logic clk, rst_n, cal, swp, cmp;
-  logic trk, smp, cks, ckc, short, dvalid;
+  logic pd = 1'b0;
+  logic trk, smp, cks, ckc, short, dvalid, ovr;
   logic [9:0] dac, dout;
 
   fs_sar dut (
       .clk(clk),
       .rst_n(rst_n),
       .cal(cal),
+      .pd(pd),
       .swp(swp),
       .cmp(cmp),
       .trk(trk),
@@ -23,7 +25,8 @@ module fs_sar_reset_tb;
       .short(short),
       .dac(dac),
       .dout(dout),
-      .dvalid(dvalid)
+      .dvalid(dvalid),
+      .ovr(ovr)
   );
 
   // every output bit, and the ones seen unknown
@@ -31,19 +34,20 @@ module fs_sar_reset_tb;
   logic [Outputs-1:0] unknown = '0;
   string names[Outputs];
 
-  assign observed = {trk, smp, cks, ckc, short, dac, dout, dvalid};
+  assign observed = {trk, smp, cks, ckc, short, dac, dout, dvalid, ovr};
 
   initial begin
-    names[25] = "TRK";
-    names[24] = "SMP";
-    names[23] = "CKS";
-    names[22] = "CKC";
-    names[21] = "SHORT";
+    names[26] = "TRK";
+    names[25] = "SMP";
+    names[24] = "CKS";
+    names[23] = "CKC";
+    names[22] = "SHORT";
     for (int i = 0; i < 10; i++) begin
-      names[11+i] = $sformatf("DAC[%0d]", i);
-      names[1+i]  = $sformatf("DOUT[%0d]", i);
+      names[12+i] = $sformatf("DAC[%0d]", i);
+      names[2+i]  = $sformatf("DOUT[%0d]", i);
     end
-    names[0] = "DVALID";
+    names[1] = "DVALID";
+    names[0] = "OVR";
   end
 
   task automatic check(string phase);
@@ -58,11 +62,23 @@ module fs_sar_reset_tb;
   int seed = 11;
   int cycles;
   int valid_frames = 0;
+  int power_downs = 0;
 
   always @(posedge dvalid) valid_frames++;
+  always @(posedge pd) power_downs++;
+
+  // PD at a random point of the cycle, for a random number of cycles
+  task automatic power_down();
+    #(0.3 + ($unsigned($random(seed)) % 700) / 100.0);
+    pd = 1'b1;
+    repeat (3 + $unsigned($random(seed)) % 200) @(posedge clk);
+    #(0.3 + ($unsigned($random(seed)) % 1500) / 100.0);
+    pd = 1'b0;
+  endtask
 
   initial begin
-    // reset asserted while the clock and every other input are unknown
+    // Reset asserted while the clock and every input but PD are unknown. PD must
+    // be driven, because it masks the analog controls at once.
     #20 rst_n = 1'b0;
     #5 check("in reset with the clock unknown");
 
@@ -73,9 +89,9 @@ module fs_sar_reset_tb;
       #1 check("in reset with the inputs unknown");
     end
 
-    // released with random inputs, CAL rarely, through the discarded and offset
-    // frames and into normal ones
-    for (cycles = 0; cycles < 32 * 40; cycles++) begin
+    // released with random inputs, CAL and PD rarely, through the discarded and
+    // offset frames and into normal ones
+    for (cycles = 0; cycles < 32 * 80; cycles++) begin
       #(ClockPeriod / 2 - 1) clk = 1'b1;
       #1 check("after reset");
       swp = $random(seed);
@@ -84,9 +100,11 @@ module fs_sar_reset_tb;
       #1 check("after reset");
       if (cycles == 0) rst_n = 1'b1;
       cal = ($random(seed) & 1023) == 0;
+      if (cycles > 32 * 40 && !pd && ($random(seed) & 511) == 0) fork power_down(); join_none
     end
 
-    $display("%0d frames after reset, %0d of them with DVALID", cycles / 32, valid_frames);
+    $display("%0d frames after reset, %0d of them with DVALID, %0d power-downs", cycles / 32, valid_frames,
+             power_downs);
     $display("reset_unknowns = %0d", $countones(unknown));
     $finish;
   end

@@ -19,10 +19,11 @@ rtrk trk0 trk 200
 vshort short0 0 0
 rshort short0 short 200
 
-* follower gates as MIM stand-ins, about 40 fF
+* Follower gate loads, from an AC run of the extracted fs_followers at 1 to 10 GHz,
+* where their outputs no longer follow. At 1 MHz the gates show about half.
 xdut vinp vinn midref gn gp swp trk short vdd 0 fs_swap
-xgaten gn 0 cap_cmim w=5.2u l=5.2u
-xgatep gp 0 cap_cmim w=5.2u l=5.2u
+cgaten gn 0 190f
+cgatep gp 0 220f
 
 * small-signal test currents, so no DC current moves the level
 itestn 0 gn dc 0 ac 1

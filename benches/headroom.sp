@@ -12,7 +12,7 @@ rgn gnsrc gn 5k
 rgp gpsrc gp 5k
 
 xdut gn gp vcm fn fp rn rp ibn ibp vdd 0 fs_followers
-xref ibn ibp vcm vcmt vref vdd 0 fs_iref
+xref ibn ibp vcm vcmt vref 0 vdd 0 fs_iref
 
 * CM on FN and FP, CX on RN and RP
 xcmn fn 0 cap_cmim w=31.6u l=31.6u

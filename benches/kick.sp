@@ -151,7 +151,7 @@ rdac0a dac0_source dac0a 200
 rdac0b dac0_source dac0b 200
 
 * front end A
-xirefa ibna ibpa vcma vcmta vrefa vdd vss fs_iref
+xirefa ibna ibpa vcma vcmta vrefa 0 vdd vss fs_iref
 xcmsensea vinpa vinna cmsa vss fs_cmsense
 xswapisoa vinpa vinna cksa sinpa sinna vdd vss fs_swapiso
 xswapcmpa sinpa sinna cksa swpba swpa vdd vss fs_strongarm
@@ -183,7 +183,7 @@ cw_sinna sinna vss 5f
 .nodeset v(vcma)=0.6 v(vcmta)=0.7 v(cmsa)=0.6 v(swpba)={vdd} v(swpa)=0 v(cmpa)=0 v(cmpba)={vdd}
 
 * front end B
-xirefb ibnb ibpb vcmb vcmtb vrefb vdd vss fs_iref
+xirefb ibnb ibpb vcmb vcmtb vrefb 0 vdd vss fs_iref
 xcmsenseb vinpb vinnb cmsb vss fs_cmsense
 xswapisob vinpb vinnb cksb sinpb sinnb vdd vss fs_swapiso
 xswapcmpb sinpb sinnb cksb swpbb swpb vdd vss fs_strongarm

@@ -27,7 +27,7 @@ cw_rn rn vss 40f
 cw_rp rp vss 40f
 
 * VCMT from its own tap
-xiref ibn ibp vcm vcmt vref vdd vss fs_iref
+xiref ibn ibp vcm vcmt vref 0 vdd vss fs_iref
 .nodeset v(vcm)=0.6 v(vcmt)=0.7
 
 * frame timing as in the converter, cycle 0 of frame 0 at 10 ns, 15.625 ns cycles

@@ -11,6 +11,7 @@ vground vss 0 0
 vreference vref_source 0 {vref}
 rreference vref_source vref 2
 vshort short 0 0
+vmainclock ckc 0 0
 
 * Short frames of 12 cycles: eight of tracking with the swap strobes as in the
 * converter, then four with the DAC on the code that the input gives, so the next
@@ -69,7 +70,7 @@ rdac1 dac1_source dac1 200
 rdac0 dac0_source dac0 200
 
 * front end and CDAC
-xiref ibn ibp vcm vcmt vref vdd vss fs_iref
+xiref ibn ibp vcm vcmt vref 0 vdd vss fs_iref
 xswapiso vinp vinn cks sinp sinn vdd vss fs_swapiso
 xswapcmp sinp sinn cks swpb swp vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
@@ -79,9 +80,11 @@ xfollow gn gp cms fn fp rn rp ibn ibp vdd vss fs_followers
 xcdac fn fp rn rp vcmt vref topp topn trk smp dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vdd vss fs_cdac
 .nodeset v(vcm)=0.6 v(vcmt)=0.7 v(cms)=0.6 v(swpb)={vdd} v(swp)=0
 
-* main comparator input stand-in and the wire estimates
-xloadp topp vss cap_cmim w=3.6u l=3.6u
-xloadn topn vss cap_cmim w=3.6u l=3.6u
+* main comparator, held in reset as in the converter until the first strobe
+xmain topp topn ckc cmp cmpn vdd vss fs_strongarm
+.ic v(cmp)=0 v(cmpn)={vdd}
+
+* wire estimates
 cw_fn fn vss 40f
 cw_fp fp vss 40f
 cw_rn rn vss 40f

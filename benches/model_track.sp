@@ -137,7 +137,7 @@ rdac1a dac1_source dac1a 200
 rdac0a dac0_source dac0a 200
 
 * front end A
-xirefa ibna ibpa vcma vcmta vrefa vdd vss fs_iref
+xirefa ibna ibpa vcma vcmta vrefa 0 vdd vss fs_iref
 xcmsensea vinpa vinna cmsa vss fs_cmsense
 xswapisoa vinpa vinna cksa sinpa sinna vdd vss fs_swapiso
 xswapcmpa sinpa sinna cksa swpba swpa vdd vss fs_strongarm

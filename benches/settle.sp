@@ -8,6 +8,10 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 2
 vshort short 0 0
 
+* Both main comparators load the top plates and stay in reset, as in the
+* converter until the first strobe, so the sampled values carry no kickback.
+vmainclock ckc 0 0
+
 * Two identical front ends, A and B, run the same frames in step. Frames 1, 3, 5 and 7
 * are measured (fs_up, fs_down, flip_pos, flip_neg) and the frame before each sets it up.
 * B's input reaches the final value of each measured frame one frame early, and its
@@ -79,7 +83,7 @@ rdac1b dac1b_source dac1b 200
 rdac0b dac0b_source dac0b 200
 
 * case front end
-xirefa ibna ibpa vcma vcmta vref vdd vss fs_iref
+xirefa ibna ibpa vcma vcmta vref 0 vdd vss fs_iref
 xswapisoa vinpa vinna cks sinpa sinna vdd vss fs_swapiso
 xswapcmpa sinpa sinna cks swpba swpa vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
@@ -87,9 +91,8 @@ xcmsensea vinpa vinna cmsa vss fs_cmsense
 xswapa vinpa vinna cmsa gna gpa swpa trk short vdd vss fs_swap
 xfollowa gna gpa cmsa fna fpa rna rpa ibna ibpa vdd vss fs_followers
 xcdaca fna fpa rna rpa vcmta vref toppa topna trk smp dac9a dac8a dac7a dac6a dac5a dac4a dac3a dac2a dac1a dac0a vdd vss fs_cdac
-* main comparator stand-in and estimated wire loads
-xloadpa toppa vss cap_cmim w=3.6u l=3.6u
-xloadna topna vss cap_cmim w=3.6u l=3.6u
+xmaina toppa topna ckc cmpa cmpna vdd vss fs_strongarm
+* estimated wire loads
 cw_fna fna vss 40f
 cw_fpa fpa vss 40f
 cw_rna rna vss 40f
@@ -101,7 +104,7 @@ cw_sinpa sinpa vss 5f
 cw_sinna sinna vss 5f
 
 * reference front end
-xirefb ibnb ibpb vcmb vcmtb vref vdd vss fs_iref
+xirefb ibnb ibpb vcmb vcmtb vref 0 vdd vss fs_iref
 xswapisob vinpb vinnb cks sinpb sinnb vdd vss fs_swapiso
 xswapcmpb sinpb sinnb cks swpbb swpb vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
@@ -109,9 +112,8 @@ xcmsenseb vinpb vinnb cmsb vss fs_cmsense
 xswapb vinpb vinnb cmsb gnb gpb swpb trk short vdd vss fs_swap
 xfollowb gnb gpb cmsb fnb fpb rnb rpb ibnb ibpb vdd vss fs_followers
 xcdacb fnb fpb rnb rpb vcmtb vref toppb topnb trk smp dac9b dac8b dac7b dac6b dac5b dac4b dac3b dac2b dac1b dac0b vdd vss fs_cdac
-* main comparator stand-in and estimated wire loads
-xloadpb toppb vss cap_cmim w=3.6u l=3.6u
-xloadnb topnb vss cap_cmim w=3.6u l=3.6u
+xmainb toppb topnb ckc cmpb cmpnb vdd vss fs_strongarm
+* estimated wire loads
 cw_fnb fnb vss 40f
 cw_fpb fpb vss 40f
 cw_rnb rnb vss 40f
@@ -124,6 +126,9 @@ cw_sinnb sinnb vss 5f
 
 * The divider taps find their operating point more reliably from their nominal values.
 .nodeset v(vcma)=0.6 v(vcmb)=0.6 v(vcmta)=0.7 v(vcmtb)=0.7 v(cmsa)=0.6 v(cmsb)=0.6
+* The main comparators' output latches start from a definite state, since a
+* balanced latch can stop the operating point.
+.ic v(cmpa)=0 v(cmpna)={vdd} v(cmpb)=0 v(cmpnb)={vdd}
 
 .csparam vref_value={vref}
 

@@ -19,10 +19,19 @@ rtrk trk0 trk 200
 vshort short0 0 pwl(0 {vdd*shortstart} 5n {vdd*shortstart} 5.1n {vdd*shortend})
 rshort short0 short 200
 
-* follower gates as MIM stand-ins, about 40 fF
 xdut vinp vinn midref gn gp swp trk short vdd 0 fs_swap
-xgaten gn 0 cap_cmim w=5.2u l=5.2u
-xgatep gp 0 cap_cmim w=5.2u l=5.2u
+
+* The followers themselves load GN and GP, biased from the converter's own
+* reference and loaded by one CDAC section each, because their gate charge
+* during a flip (up to about 0.2 pF) depends on how fast their outputs follow.
+vreference vref 0 {vref}
+xiref ibn ibp vcm_tap vcmt vref 0 vdd 0 fs_iref
+xfollow gn gp midref fn fp rn rp ibn ibp vdd 0 fs_followers
+xloadfn fn 0 cap_cmim w=31.95u l=31.95u
+xloadfp fp 0 cap_cmim w=31.95u l=31.95u
+xloadrn rn 0 cap_cmim w=31.95u l=31.95u
+xloadrp rp 0 cap_cmim w=31.95u l=31.95u
+.nodeset v(ibn)=0.25 v(ibp)=0.8 v(vcm_tap)=0.6 v(vcmt)=0.7
 
 * AC test currents for the on-resistance
 itestn 0 gn dc 0 ac 1

@@ -1,11 +1,11 @@
 * fagus-swap converter core: analog blocks and estimated wire loads
-.subckt fs_adc VINP VINN VREF TRK SMP CKS CKC SHORT DAC9 DAC8 DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 SWP CMP VCM VDD VSS
+.subckt fs_adc VINP VINN VREF TRK SMP CKS CKC SHORT PD DAC9 DAC8 DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 SWP CMP VCM VDD VSS
 
 * bias and common-mode taps
 * VCM is the driver's common-mode target. The replica gates and the offset-frame
 * ties take the input's own common mode from CMS, so that the followers see the
 * same gate common mode in offset and normal frames.
-xiref IBN IBP VCM VCMT VREF VDD VSS fs_iref
+xiref IBN IBP VCM VCMT VREF PD VDD VSS fs_iref
 xcmsense VINP VINN CMS VSS fs_cmsense
 
 * swap decision and routing

@@ -1,5 +1,5 @@
 * fs_iref: constant-gm bias with start-up, VCM and VCMT taps
-.subckt fs_iref IBN IBP VCM VCMT VREF VDD VSS
+.subckt fs_iref IBN IBP VCM VCMT VREF PD VDD VSS
 
 * PMOS beta multiplier
 * Weak inversion, so n Ut ln(4) / R sets the current. The PMOS pair sits on top
@@ -36,8 +36,9 @@ xcbp VDD IBP cap_cmim w=20u l=20u
 * Start-up
 * START rests on its capacitor at power-up, so xms3 lifts VC until the core pulls P1
 * down and xmsu charges START to VDD. No static current is left once the core runs.
-xms3 VC START VDD VDD sg13_lv_pmos w=1u l=1u $ weak kick, off at VSG = 0
-xmsu START P1 VDD VDD sg13_lv_pmos w=2u l=0.5u $ lifts START within tens of ns once P1 falls
+* Power-down empties START, so the same kick restarts the core when PD falls.
+xms3 VC START KICK VDD sg13_lv_pmos w=1u l=1u $ weak kick, off at VSG = 0
+xmsu START P1 VDD VDD sg13_lv_pmos w=8u l=0.5u $ START within 0.3 V of VDD 90 to 240 ns after PD falls, which ends the kick
 xcs START VSS cap_cmim w=10u l=10u $ 150 fF, well above the gate and junction coupling to VDD
 
 * VCMT divider, twelve equal units of about 16.6k
@@ -54,7 +55,7 @@ xrd8 T5 T4 VSS rppd w=1u l=64u
 xrd9 T4 T3 VSS rppd w=1u l=64u
 xrd10 T3 T2 VSS rppd w=1u l=64u
 xrd11 T2 T1 VSS rppd w=1u l=64u
-xrd12 T1 VSS VSS rppd w=1u l=64u
+xrd12 T1 T0 VSS rppd w=1u l=64u
 
 * VCM divider, eight units of about 33k
 * VCM only sees gate charge, so its string draws less.
@@ -65,7 +66,7 @@ xrm4 M5 VCM VSS rppd w=1u l=128u
 xrm5 VCM M3 VSS rppd w=1u l=128u
 xrm6 M3 M2 VSS rppd w=1u l=128u
 xrm7 M2 M1 VSS rppd w=1u l=128u
-xrm8 M1 VSS VSS rppd w=1u l=128u
+xrm8 M1 M0 VSS rppd w=1u l=128u
 
 * Tap decoupling
 * Each frame dumps a few hundred fC on VCMT, so it gets 15 pF
@@ -75,4 +76,27 @@ xcmt3 VCMT VSS cap_cmim w=50u l=50u
 xcmt4 VCMT VSS cap_cmim w=50u l=50u
 xcm1 VCM VSS cap_cmim w=35u l=35u
 xcm2 VCM VSS cap_cmim w=35u l=35u
+
+* Power-down
+* PD comes from the logic at VDD levels and is asynchronous. The core, both bias lines
+* and both divider strings are cut, and no node is left to fade on leakage alone.
+xpdbp PDB PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, drives four small gates
+xpdbn PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpdp1 P1 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ core PMOS gates to VDD, long so that its leakage is nothing beside the core's 1.7u
+xpdvc VC PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ empties VC, which shuts the cascodes and every mirror copy, minimum for the least leakage
+* A runt PD pulse must never leave the core off with START still high, so START is
+* emptied within 0.5 ns, faster than the weak VC clamp can stop the core. The
+* reference came back after pulses of 0.3, 1 and 3 ns at every corner.
+xpdst START PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xpdks KICK PD VDD VDD sg13_lv_pmos w=1u l=0.13u $ blocks the kick while START is held low, far stronger than the 1u/1u kick it feeds
+* Without these two the lines fade only through their own diodes, and the
+* followers still draw 11 uA 1 us after PD rises and 4 uA after 3 us (tt). Their
+* leakage moves the follower currents by less than 0.1% at ff_hot.
+xpdibp IBP PDB VDD VDD sg13_lv_pmos w=1u l=0.3u $ PMOS sources off
+xpdibn IBN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NMOS sinks off
+* Divider feet, open in power-down, so both taps rise to VREF and the strings carry
+* only the feet's leakage.
+* Each foot adds its on-resistance to the bottom of its string.
+xpdt T0 PDB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ about 140 ohm under the 200k string, VCMT up by 0.4 mV
+xpdm M0 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ about 300 ohm under the 265k string, VCM up by 0.7 mV
 .ends fs_iref

@@ -240,7 +240,7 @@ switches open. The second review read the converter with both in place.
      - The NMOS followers, main and replica, sit in isolated p-wells with the
        body on the source (gN 0.939, gP 0.958 at typical). The fixed CDAC
        caps were cut by 26 units a half to keep the range above full scale.
-     - The dc bench's frame 13 (+0.25 V with the input common mode stepped up
+     - The dc bench's frame 19 (+0.25 V with the input common mode stepped up
        by 50 mV 200 ns before its sampling edge), inside rows
        ``code_error_typ`` and ``code_error_corners``. The cmrr bench gives the
        datasheet's rejection against frequency.

@@ -351,6 +351,39 @@ A sweep chunk stopped with the timestep too small at slow and cold
    depends on where a main comparator strobe falls, as in the dc bench's two
    offset frames above, and no option change was tried.
 
+Power-down
+----------
+
+Follower sinks that leak in power-down at fast and hot
+   With IBN clamped to VSS, each 40u/1u NMOS sink of the followers still leaks
+   0.44 to 0.53 uA at VGS = 0 at ff and 85 C, because at L = 1 um the kit's lv
+   NMOS leaks about 13 nA/um there, more than at L = 0.13 um. The twelve sinks
+   give 6.0 uA, so the core draws 7.19 uA in power-down at fast and hot against
+   1 uA (pd bench), and clamping the bias lines cannot remove it. A PMOS header
+   (ten 30u/0.3u devices) feeding fs_iref and fs_followers from a switched
+   rail brought it to 0.84 uA, but it drops 2.1 to 3.7 mV off the PMOS sources'
+   22.5 mV of room at slow and cold, and in normal frames its rail's ripple
+   moved the reference core's current by 1.8%, so the reference never settled
+   within 1% in the wake bench (5.06 us). It was not kept. The row stays unmet
+   in ``signoff/pending``.
+
+Slow restart after power-down
+   The start-up's charging device (2u/0.5u) lifted START at about 70 nA once
+   the core ran, so the kick stayed on for over a microsecond and the reference
+   reached its 1% band 1.53 us after PD fell at slow and cold. Power-up had the
+   same tail (0.98 us). A device of 8u brings the restart to 0.62 us, the
+   start-up to 0.45 us and the dip restart to 0.47 us at slow and cold.
+
+Power-down clamps that leaked in normal operation
+   The first clamps on VC (0.5u/0.5u) and on IBN (1u/0.3u) lowered the sink
+   current by 0.4% at fast and hot through their leakage. Minimum devices
+   (0.3u/0.13u) move it by less than 0.05%.
+
+Balanced latches in the power-down operating point
+   Without ``.ic`` on the comparator latches the pd bench's operating point
+   left them balanced, drawing 42 uA of crowbar current. The bench holds both
+   latches with ``.ic``, as the dc bench does.
+
 Layout and extraction
 ---------------------
 

@@ -21,9 +21,15 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# Liberty's fanout limit of 8 also binds the clock tree.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 also binds the clock tree. By default CTS builds
+# it from sg13g2_buf_8 and sg13g2_buf_16, adds dummy loads, and balances the
+# ungated branches against the gated ones with 25 delay buffers on CLK and
+# CORE_CLK. Those toggle on every edge, in power-down too, so we build the tree
+# from sg13g2_buf_4 without dummy loads or delay buffers, and leave the skew
+# on the few paths between the branches to the hold repair.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -no_insertion_delay -dont_use_dummy_load \
+  -root_buf sg13g2_buf_4 -buf_list {sg13g2_buf_2 sg13g2_buf_4}
 
 # The platform's tracks miss the cells' grid, so we lay our own.
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl

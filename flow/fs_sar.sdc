@@ -10,12 +10,12 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 # cycle (CMP) or two (SWP) after the strobe.
 set_input_delay -max 6.0 -clock clk [get_ports {cmp swp}]
 set_input_delay -min 0.5 -clock clk [get_ports {cmp swp}]
-set_input_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {cal rst_n}]
+set_input_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {cal rst_n pd}]
 
 # Analog controls and data outputs. CKS and CKC are CLK itself behind a gate,
 # so they get no output delay.
 set_output_delay 2.0 -clock clk [get_ports {trk smp short dac[*]}]
-set_output_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {dout[*] dvalid}]
+set_output_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {dout[*] dvalid ovr}]
 set_load 0.01 [all_outputs]
 
 # 5% on-chip variation on every delay

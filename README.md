@@ -303,15 +303,15 @@ mode on VCM. The code-error row holds for an input common mode within 20 mV of
 0.6 V at the typical corner (table above), and the headroom row leaves about
 20 mV above 0.6 V at slow, 1.14 V and 0 C.
 
-Two commands do all the set-up on a fresh machine:
+Two commands are all a new user needs on a fresh machine:
 
 ```
-make dc      # converts the eight DC inputs at the typical corner and prints the codes
-make flow    # the conversion control through the stock OpenROAD flow
+make dc      # builds the IP and converts the eight DC inputs at the typical corner
 make test    # measurement tests, signoff run on each configuration, the open items
 ```
 
-`.ci/run` installs what CI needs and calls `make test`. `make plots` redraws
+`.ci/run` installs what CI needs and calls `make test`. `make flow` runs the
+conversion control alone through the stock OpenROAD flow. `make plots` redraws
 the datasheet's plots from the model bench's typical run that `make test`
 leaves (it needs matplotlib, which CI does not install). Five more targets
 make the records that CI does not: `make tone` (the tone bench at all three
