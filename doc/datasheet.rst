@@ -20,7 +20,7 @@ follower gates tied together and subtracted before the sign is applied.
     VINP, VINN ─┬─► fs_swap ── GN, GP ──► fs_followers ── FN, FP ──► fs_cdac ── TOPP, TOPN ──► fs_strongarm (main) ── CMP
                 │     ▲ SWP     ▲ CMS        ▲ CMS      └─ RP, RN ──►   ▲                                            │
                 ├─► fs_swapiso ─► fs_strongarm (swap)   fs_iref ── IBN, IBP, VCM (out), VCMT                         ▼
-                └─► fs_cmsense ── CMS  ▲ CKS   CLK 64 MHz, RST_N, CAL ──► fs_sar ── TRK SMP SHORT DAC[9:0] CKC ──► DOUT[9:0], DVALID
+                └─► fs_cmsense ── CMS  ▲ CKS   CLK 64 MHz, RST_N, CAL, PD ──► fs_sar ── TRK SMP SHORT DAC[9:0] CKC ──► DOUT[9:0], DVALID, OVR
 
 The IP is two views. ``fs_adc`` is the analog part (SPICE, with fs_swap and
 fs_followers drawn), and ``fs_sar`` is the conversion control
@@ -73,6 +73,9 @@ Ports
    * - VDD, VSS
      - supply
      - 1.14 to 1.32 V
+   * - PD
+     - in
+     - power-down, active high, asynchronous, from the same pin as fs_sar's pd
    * - TRK, SMP, CKS, CKC, SHORT, DAC[9:0]
      - in
      - from fs_sar
@@ -91,10 +94,13 @@ Ports
      - 64 MHz conversion clock
    * - rst_n
      - in
-     - asynchronous reset, active low
+     - reset, active low, asserted asynchronously and released through a two-flip-flop synchronizer
    * - cal
      - in
-     - repeats the offset frames, taken if high by cycle 30 of a frame
+     - repeats the offset frames, through a two-flip-flop synchronizer, taken in the frame if high at the rising edge that ends cycle 28
+   * - pd
+     - in
+     - power-down, active high, asynchronous (see Power-down)
    * - swp, cmp
      - in
      - from fs_adc
@@ -107,6 +113,9 @@ Ports
    * - dvalid
      - out
      - high for one clock cycle when dout is new
+   * - ovr
+     - out
+     - changes with dout, high when that result lies beyond +/-432 codes, the code of +/-0.80 V at 1.85 mV a code
 
 Timing
 ------
@@ -134,25 +143,173 @@ dout holds its value for a whole frame, so it can be taken at any rising
 edge of clk while dvalid is high or in the 31 cycles after it. The latency
 from the sampling instant to dvalid is 23 cycles (359 ns).
 
+Reference
+---------
+
+VREF feeds the CDAC's bottom plates and switch drivers and the two divider
+strings behind VCM and VCMT. It draws about 10 uA steadily and, in every
+frame, a burst of 1.1 to 1.5 pC that starts about 0.5 ns after TRK falls in
+the middle of cycle 8 and is 90% done within 3 ns, with a peak near 2 mA. The
+bit trials draw another 0.3 to 1.1 pC over the rest of the frame, so the mean
+current at 2 MS/s is about 15 uA. The first main comparator strobe follows
+the burst by 23.4 ns, and the search has no redundancy, so the reference must
+have recovered by then.
+
+VREF must be decoupled at the pin by at least 200 pF behind a source
+resistance of at most 100 Ohm, or by at least 1 nF behind at most 1 kOhm. A
+steady drop in VREF only scales the gain. Behind 1 kOhm the mean level sits
+about 15 mV low and the gain is 1.3% high. The dc bench feeds VREF through
+100 Ohm with 200 pF at the pin, so every code-error row is met with it. The
+table comes from nominal runs of the dc bench's deck with each network (no
+mismatch), on transistors with the drawn blocks extracted.
+
+.. list-table:: Reference networks
+   :header-rows: 1
+
+   * - Network
+     - Corner
+     - Code error
+     - VREF droop at the first strobe
+     - Gain error
+   * - 2 Ohm, no decoupling
+     - tt / ss_cold
+     - 0.40 / 0.71 LSB
+     -
+     - -0.10 / +0.40%
+   * - 100 Ohm, 200 pF
+     - tt / ss_cold / ff_hot
+     - 0.38 / 0.94 / 0.55 LSB
+     - 1.9 to 2.6 mV
+     - +0.10 / +0.60 / -0.43%
+   * - 1 kOhm, 1 nF
+     - tt / ss_cold
+     - 0.82 / 0.52 LSB
+     - 1.1 to 1.4 mV
+     - +1.25 / +1.68%
+
+No code moved by more than one at +/-0.35 V and below. No decoupling is
+needed inside the IP. For scale, 200 pF of the kit's MIM would take about
+0.13 mm2.
+
 Reset and calibration
 ---------------------
 
-Hold rst_n low until VDD and VREF are valid. After reset the converter
+Hold rst_n low until VDD and VREF are valid. rst_n asserts at once and is
+released through a two-flip-flop synchronizer, so the first frame starts at
+the third rising edge of clk after rst_n rises. After reset the converter
 discards eight frames while its bias settles, then averages eight offset
-frames, so the first dvalid comes about 8.5 us after rst_n rises. During the
-offset frames SHORT ties both follower gates to the input's own common mode
-and the swap comparator is not strobed. cal, seen high by cycle 30 of a frame,
-repeats the eight offset frames from the next frame on, without the discarded
-ones. A CAL that comes during the discarded frames, or during an offset frame
-other than the last, is taken by the run already under way and does not
-restart it. dout keeps its last value and dvalid stays low during offset
-frames.
+frames, so the first dvalid comes at the 545th rising edge after rst_n rises
+(about 8.5 us). During the offset frames SHORT ties both follower gates to
+the input's own common mode and the swap comparator is not strobed. cal also
+passes two flip-flops. If it is high at the rising edge that ends cycle 28,
+the eight offset frames are repeated from the next frame on, without the
+discarded ones, and a cal that is high only in cycles 29 to 31 is taken a
+frame later. Hold cal for at least one clock cycle. A cal that comes during
+the discarded frames, or during an offset frame other than the last, is taken
+by the run already under way and does not restart it. dout keeps its last
+value and dvalid stays low during offset frames.
 Calibrate after a large change of supply or temperature. A fresh estimate
 takes eight frames (4 us).
 
 A supply dip does not need a reset for the analog part: the reference
 restarts by itself within 2 us after dips to 0 V for 2 us and to 0.6 V for
 1 us (supply_dip row). The logic does need rst_n if its supply dips.
+
+Power-down
+----------
+
+PD is active high and asynchronous, and one pin drives fs_adc and fs_sar. In
+fs_adc it stops the reference core and its start-up, pulls IBP to VDD and IBN
+to VSS so that every follower current source turns off, and opens the foot of
+both divider strings, so VCM and VCMT rise to VREF. In fs_sar the pin holds
+trk, smp, cks, ckc, short, dac and dvalid low at once, so neither comparator
+is strobed, and it reaches the logic's state through the reset synchronizer,
+which stops the core's clock behind a clock gate. dout and the offset estimate
+are kept.
+
+When PD falls, the reference restarts through the same start-up as at
+power-up, within 0.62 us at every corner and also after a 5 ns runt pulse
+(pd bench). The logic starts its first frame at the third rising edge after
+PD falls and discards eight wake frames, so the first dvalid comes 4.51 us
+after PD falls (between 4.50 and 4.52 us with PD's phase to clk), and its
+codes equal those before power-down (the wake bench's codes at 0.7 V, typical
+corner, were +378 before and after). No calibration is needed after
+power-down unless supply or temperature moved. A calibration cut short by PD
+is run again after the wake frames, and a cal during PD is lost.
+
+Hold PD high for at least three clock cycles. A shorter pulse that reaches no
+clock edge only masks the controls, so that frame's code is wrong while
+dvalid stays high. Because VCM rises to VREF, a driver that servos its common
+mode to VCM should be powered down with the converter. fs_cmsense still joins
+VINP and VINN through 620 kOhm, so a differential input draws VD / 620 kOhm
+from the driver, 1.3 uA at full scale.
+
+.. list-table:: Current in power-down, clock running at the pin
+   :header-rows: 1
+
+   * - Corner
+     - Converter core (VDD and VREF)
+     - Logic
+     - Total
+   * - tt
+     - 0.19 uA
+     - 10.6 uA
+     - 10.8 uA
+   * - ss_cold
+     - 0.009 uA
+     - 9.5 uA
+     - 9.5 uA
+   * - ff_hot
+     - 7.19 uA
+     - 16.4 uA
+     - 23.6 uA
+
+The total misses the 1 uA that the power-down row allows at every corner. In
+the logic the synchronizer's two flip-flops, the core clock gate and the
+clock tree's root buffers still see every clock edge, so the receiver should
+stop clk during power-down, and at fast and hot the standard cells then still
+leak 4.07 uA. The core's 7.19 uA at fast and hot is the leakage of the
+followers' NMOS sinks at zero gate voltage. The tt row comes from the pd
+bench of this version. The other figures come from separate runs of the
+bench's two decks, the core deck and the logic deck (whose clock tree is
+that of the routed block).
+
+Overload
+--------
+
+Inputs beyond full scale clip in the followers near +/-452 codes, and the
+output never wraps. ovr is high with every code beyond +/-432, so it marks
+every input beyond 0.82 V, and inputs between 0.80 and 0.82 V may read either
+way with the gain error over the corners. The table comes from the overload
+bench (``make overload``), nominal, on transistors with the drawn blocks
+extracted. The codes rise with the input and saturate, on both signs.
+
+.. list-table:: Overload codes
+   :header-rows: 1
+
+   * - Input
+     - ss_cold code, ovr
+     - ff_hot code, ovr
+   * - +/-0.78 V
+     - +/-424, 0
+     - +/-419, 0
+   * - +/-0.80 V
+     - +/-434, 1
+     - +/-430, 0
+   * - +/-0.82 V
+     - +/-445, 1
+     - +/-440, 1
+   * - +/-0.86 V
+     - +/-453, 1
+     - +/-451, 1
+   * - +/-0.92 V to the rails
+     - +/-453, 1
+     - +/-451, 1
+
+Recovery takes no frame. In the ramp bench (``make modes``, typical corner,
+run on an earlier version before the power-down and the synchronizers and not
+rerun for this one) a frame at +/-1.2 V is followed by +/-4 mV, which reads
++/-2 as in the dc bench.
 
 Input common mode
 -----------------

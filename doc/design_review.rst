@@ -248,16 +248,24 @@ switches open. The second review read the converter with both in place.
      - VREF comes through 2 Ohm with no decoupling in every bench, and the
        datasheet gives no requirement for the reference.
      - moderate
-     - Not part of this work. The reference network and its requirement come
-       with the converter's integration into the receiver.
-     - None yet (``signoff/pending``).
+     - The whole converter ran behind 100 Ohm with 200 pF and behind 1 kOhm
+       with 1 nF at typical and at slow and cold (code error at most 0.94 LSB),
+       so no decoupling was added inside the IP. The datasheet states the
+       requirement and the charge per conversion (1.1 to 1.5 pC within 3 ns
+       of TRK falling, 23.4 ns before the first strobe), and the dc bench
+       feeds VREF through 100 Ohm with 200 pF.
+     - Rows ``code_error_typ``, ``code_error_corners`` and ``full_scale`` on
+       the dc bench with that network.
    * - DR18
      - A CAL edge from another clock domain inside the setup window can leave
        a stale frame count and an estimate of 9/8 of the offset.
      - serious
-     - Not part of this work. Two-flip-flop synchronizers on CAL and on the
-       release of RST_N come with the integration work.
-     - None yet (``signoff/pending``).
+     - CAL passes two flip-flops, and RST_N asserts at once and is released
+       through two flip-flops, which also take PD into the logic.
+     - Rows ``logic_bench`` (CAL, RST_N and PD at random phases within the
+       cycle from a fixed seed, every frame after them checked) and
+       ``logic_reset``, and the flow rows ``flow_setup``, ``flow_hold`` and
+       ``flow_route``.
    * - DR19
      - The follower time-constant bench ran from an ideal 1.7 uA, and the
        extraction lacked the wells' junctions to their surroundings.
@@ -279,9 +287,14 @@ switches open. The second review read the converter with both in place.
      - Inputs at the rails read +/-452 with no flag, while full-scale codes
        are +/-511.
      - moderate
-     - Not part of this work. An out-of-range output comes with the
-       integration work.
-     - None yet (``signoff/pending``).
+     - An output OVR, registered with DOUT, is high when the result lies
+       beyond +/-432 codes (0.80 V at 1.85 mV a code). The datasheet states
+       the codes in overload (about +/-452) and that OVR marks every input
+       beyond 0.82 V.
+     - Row ``logic_bench`` (OVR in every normal frame, codes within two of
+       +/-432 on both signs) and the overload bench (``make overload``, slow
+       and cold and fast and hot, codes monotonic without a wrap and OVR
+       right at every level).
    * - DR22
      - Stand-in loads in the settle benches, the offset bench's timing, the
        logic's power netlist, and dc runs at fast and hot that reached their
@@ -291,7 +304,14 @@ switches open. The second review read the converter with both in place.
        the half-unit midpoints with ``.ic``, and every operating point at the
        three corners, nominal and with mismatch, converges by gmin stepping.
        The tone deck switches its tone on after the offset frames, at ngspice's
-       default tolerance. The loads, the offset bench's timing and the power
-       netlist come with the integration work.
-     - The dc and tone benches' logs (no transient operating point). The rest
-       is in ``signoff/pending``.
+       default tolerance. The settle benches load the top plates with the main
+       comparator itself, held in reset. The swap switches' benches carry the
+       followers' gate load (the followers themselves, or 190 and 220 fF from
+       an AC run of the extracted followers). The offset bench strobes and
+       resets the swap comparator at the converter's times. The logic's power
+       netlist keeps the offset logic and its clock gates and carries the
+       routed block's clock buffers and clock wire.
+     - The dc and tone benches' logs (no transient operating point), rows
+       ``settling``, ``offset_sigma`` and ``power``, and the fs_swap
+       configuration's rows. The comparator and CDAC benches' stand-ins are
+       still in ``signoff/pending``.

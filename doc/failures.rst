@@ -384,6 +384,32 @@ Balanced latches in the power-down operating point
    left them balanced, drawing 42 uA of crowbar current. The bench holds both
    latches with ``.ic``, as the dc bench does.
 
+The clock tree toggled delay buffers in power-down
+   The stock clock-tree synthesis balanced the ungated branches against the
+   gated ones with 25 sg13g2_buf_8 delay buffers on clk and the core clock,
+   built the tree from buf_8 and buf_16, and added dummy loads. All of them
+   see every clock edge, in power-down too, so the logic drew 65.2 uA there at
+   the typical corner (pd_logic deck). ``-delay_buffer_derate 0`` had no
+   effect. The flow now builds the tree with ``-no_insertion_delay
+   -dont_use_dummy_load`` from buf_4 alone, which cuts the clock buffers from
+   54 to 24 and the current in power-down to 10.6 uA, with the hold repair
+   covering the skew (setup 4.31 ns, hold 0.099 ns, flow run of this
+   version). The logic still misses the power-down row, as ``signoff/pending``
+   records.
+
+Power-down that could reach the logic near a clock edge
+   Taken straight into the core's registers, a PD edge near the end of cycle
+   30 could leave the offset sum half loaded, so the kept estimate would be
+   wrong after the wake frames. PD reaches the core only through the
+   synchronizer that also releases reset, and the pin itself only masks the
+   analog controls and DVALID at once.
+
+Overload deck drove one input past the rail
+   The first overload runs clamped VINP at VDD but not VINN, so at slow and
+   cold the two negative levels at the rails put VINN up to 60 mV above the
+   1.14 V supply. Both inputs are now clamped between VSS and VDD. The codes
+   had already saturated there (-453), so only the record moved.
+
 Layout and extraction
 ---------------------
 
@@ -501,6 +527,27 @@ No operating point for one offset sample
    comparator latches with ``.ic`` at VCMT's nominal level, as the dc bench
    does, and all 30 samples ran (1.68 mV sigma; ``signoff sim ... offset
    --corner tt --samples 30`` on 900faf4).
+
+Slower swap flips with the followers' real gate load
+   The swap switches' bench stood 40 fF in for each follower gate. With the
+   followers themselves on GN and GP (about 0.2 pF above their bandwidth),
+   fed through 5 kOhm and the switch, a flip settles in 9.44, 12.21 and
+   7.45 ns at typical, slow and cold, and fast and hot, against 4.14, 4.83 and
+   3.81 ns before (swap_ron bench). The settle row still holds (0.014 LSB at
+   slow and cold, with the late flip), so no fix was needed.
+
+The offset bench's mean moved with the converter's timing
+   With the last swap strobe held through cycle 8 and reset at the start of
+   cycle 9, as in the converter, the mean residual offset moved from -1.85 to
+   +0.68 mV over the 30 samples, because the held strobe's reset kicks at
+   another instant. The sigma is 1.668 mV against 1.597 mV with the old
+   timing, both from 30-sample offset runs of this version.
+
+The reference's burst is larger and slower than planned
+   The design review put the charge drawn when TRK falls at 0.9 to 1.05 pC in
+   under a nanosecond. The dc deck's VREF current gives 1.1 to 1.5 pC, of
+   which 90% has come within 1.9 ns at fast and hot and 2.9 ns at slow and
+   cold. The datasheet's requirement is taken from these runs.
 
 CI time
 -------

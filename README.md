@@ -26,8 +26,13 @@ divider, is brought out as the target for the driver's common-mode loop.
  VINP, VINN ─┬─► fs_swap ── GN, GP ──► fs_followers ── FN, FP ──► fs_cdac ── TOPP, TOPN ──► fs_strongarm (main) ── CMP
              │     ▲ SWP     ▲ CMS        ▲ CMS      └─ RP, RN ──►   ▲                                            │
              ├─► fs_swapiso ─► fs_strongarm (swap)   fs_iref ── IBN, IBP, VCM (out), VCMT                         ▼
-             └─► fs_cmsense ── CMS  ▲ CKS   CLK 64 MHz, RST_N, CAL ──► fs_sar ── TRK SMP SHORT DAC[9:0] CKC ──► DOUT[9:0], DVALID
+             └─► fs_cmsense ── CMS  ▲ CKS   CLK 64 MHz, RST_N, CAL, PD ──► fs_sar ── TRK SMP SHORT DAC[9:0] CKC ──► DOUT[9:0], DVALID, OVR
 ```
+
+PD powers the whole IP down (fs_adc and fs_sar), and after it the converter
+keeps its offset estimate, so the first code comes after eight discarded wake
+frames. OVR marks codes beyond full scale. CAL and the release of RST_N and PD
+pass two-flip-flop synchronizers.
 
 The swap switches and the follower pair are drawn (`layout/`, below), and every
 converter bench simulates them from their extraction. The other blocks are
@@ -228,8 +233,10 @@ OpenSTA, one corner loaded at a time, with a 5% derate.
 
 ### Common mode, modes and crossings
 
-These runs are outside CI and were made with the benches of this version at
-the typical corner, on the extracted core.
+These runs are outside CI and were made at the typical corner, on the
+extracted core, with the benches of an earlier version, before the power-down,
+the synchronizers and the dc bench's reference network. They were not rerun
+for this version.
 
 | Run (`make modes`, tt) | What it shows | Result |
 |---|---|---|
@@ -293,11 +300,15 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` prints a verdict as
 its last line, and only `SIGNOFF PASS` is signed off. Until every row is met,
 the run ends in `SIGNOFF OPEN` with the open items listed in `signoff/pending`.
 
-Hold RST_N low until the supply is valid. After reset the converter discards
-eight frames while the bias settles, then averages eight offset frames, so the
-first DVALID comes about 8.5 us after RST_N rises, at the end of the seventeenth
-frame. CAL, seen by cycle 30 of a frame, repeats the offset frames (without the
-discarded ones) from the frame after. A CAL during the discarded frames or an
+Hold RST_N low until the supply is valid. Its release passes two flip-flops,
+so the first frame starts at the third clock edge after RST_N rises. After
+reset the converter discards eight frames while the bias settles, then averages
+eight offset frames, so the first DVALID comes about 8.5 us after RST_N rises,
+at the end of the seventeenth frame. CAL, seen at the edge that ends cycle 28
+of a frame, repeats the offset frames (without the discarded ones) from the
+frame after. Feed VREF through at most 100 Ohm with at least 200 pF at the pin
+(or 1 kOhm with 1 nF), as the dc bench does, and stop the clock while PD is
+high (the datasheet's Reference and Power-down sections). A CAL during the discarded frames or an
 offset frame other than the last is taken by the run under way. The driver should hold its output common
 mode on VCM. The code-error row holds for an input common mode within 20 mV of
 0.6 V at the typical corner (table above), and the headroom row leaves about
@@ -313,9 +324,10 @@ make test    # measurement tests, signoff run on each configuration, the open it
 `.ci/run` installs what CI needs and calls `make test`. `make flow` runs the
 conversion control alone through the stock OpenROAD flow. `make plots` redraws
 the datasheet's plots from the model bench's typical run that `make test`
-leaves (it needs matplotlib, which CI does not install). Five more targets
+leaves (it needs matplotlib, which CI does not install). Six more targets
 make the records that CI does not: `make tone` (the tone bench at all three
-corners), `make sweep` (the same bench with a slow tone in bin 3, at slow and
+corners), `make overload` (full scale to the rails on both signs at slow and
+cold and fast and hot, with OVR), `make sweep` (the same bench with a slow tone in bin 3, at slow and
 cold and typical, as a static sweep of the transfer on transistors; not run for
 this version), `make comparator` (the comparators at slow
 and cold, nominal and with 30 samples), `make crossings` (each block's
