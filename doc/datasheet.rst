@@ -50,7 +50,7 @@ Main figures
    * - Temperature
      - 0 to 85 C
    * - Power at 2 MS/s, typical
-     - about 305 uW with the logic (table below)
+     - about 363 uW with the logic (table below)
 
 Ports
 -----
@@ -475,7 +475,8 @@ derate, with no routing violation.
 Power
 -----
 
-Power at the typical corner comes from the power bench of the same run. The
+Power at the typical corner comes from the power bench of the clean-clone CI
+run of d7ca7b2, whose logic netlist carries the routed block's clock tree. The
 converter runs over seven normal frames with a near-Nyquist -1 dBFS tone, and
 the clock-gated logic's standard cells run one normal frame on their own
 supply.
@@ -486,21 +487,21 @@ supply.
    * - Block
      - Power (uW)
    * - Main followers
-     - 142.4
+     - 145.7
    * - Replica followers
-     - 63.0
+     - 64.1
    * - Reference, mirrors and dividers
-     - 21.4
+     - 21.3
    * - Comparators
-     - 20.4
+     - 19.6
    * - CDAC and its drivers
-     - 7.1
+     - 7.0
    * - Not assigned to a branch
-     - -2.6
-   * - Logic, clock-gated standard cells
-     - 53.7
+     - -1.4
+   * - Logic, clock-gated standard cells with the routed clock tree
+     - 106.4
    * - Total
-     - 305.4
+     - 362.7
 
 Plots
 -----
@@ -540,9 +541,13 @@ code lies within 1 LSB of the transistors' at all three corners. Without noise
 the offset estimate is a single DAC word, and the model places the offset
 frame's magnitude within 0.15 of the next word at those two corners, so its
 whole record sits up to a quarter LSB off the transistors' (tone runs of this
-version at each corner). The swap comparator's last strobe leaves 0.1008 LSB
-of sampled excess at 0.78 V at slow and cold, just over the 0.1 LSB that its
-row allows, and below 0.052 LSB at the other corners (kick deck). The static
+version at each corner). The swap comparator's last strobe leaves 0.1006 LSB
+of sampled excess at slow and cold, just over the 0.1 LSB that its row
+allows, and below 0.052 LSB at the other corners (kick deck, clean-clone CI
+run of d7ca7b2). In power-down the IP draws 9.5 to 23.6 uA with the clock
+running, against the 1 uA of its own row, mostly in the logic's clock input
+and, at fast and hot, in the followers' sinks and the logic's leakage (see
+Power-down). The static
 sweep at slow and cold converted 62 of its 64 levels, all within 0.64 LSB of a
 sine fit; two of its chunks stopped with the timestep too small. The main comparator's offset moves with its common mode by up to
 0.39 mV (worst of 30 samples at slow and cold), more than the quarter LSB the

@@ -44,45 +44,59 @@ schematics with estimated wire loads in `cells/fs_adc.spice`.
 
 ## Results
 
-This version's fresh-clone CI run (`.ci/run` on commit 1956ff1, with
-`../shared` beside it and an empty HOME) had not finished when this page was
-written, and its verdict is not known here. The table gives the figures of its
-runs that had finished (CI), and the other rows from the named runs of this
-version.
-The follower pair and the swap switches come from their extraction in every
-row, and the other blocks from their schematics with estimated wire loads.
+The figures below come from this version's fresh-clone CI run (`.ci/run` on
+commit d7ca7b2, with `../shared` beside it and an empty HOME), unless a row
+names another run. The follower pair and the swap switches come from their
+extraction in every row, and the other blocks from their schematics with
+estimated wire loads. The dc bench feeds VREF through 100 Ohm with 200 pF at
+the pin, the network that the datasheet asks for.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Code error, eight DC inputs, late sign change and common-mode step, nominal | 2 LSB | 0.40 | | | dc, CI |
-| The same, three mismatch samples | 4 LSB | 0.40 | 0.94 | 0.85 (one sample of three) | dc, CI |
-| Codes at +/-0.80 V against the fitted gain (own row) | 4 LSB | 0.01 | 0.15 | 0.34 (one sample of three) | dc, CI |
-| Common-mode step frame, +0.25 V, off the fit | in the rows above | 0.00 | -0.94 | -0.27 | dc, CI |
-| Residual pair offset, sigma | 5 mV (stretch 2.5) | 1.68 mV (30 samples) | | | offset, 30 samples by hand on 900faf4 (in CI, sample 6 had found no operating point before the bench's .ic) |
-| Follower VGS + VDSAT at zero input | 0.54 V | | 0.517 | | headroom, CI |
-| Follower settling | 0.5 LSB | 0.036 | 0.014 | 0.029 | settle, CI |
+| Code error, eight DC inputs, late sign change and common-mode step, nominal | 2 LSB | 0.38 | | | dc, CI |
+| The same, three mismatch samples | 4 LSB | 0.43 | 0.77 | 0.64 | dc, CI |
+| Codes at +/-0.80 V against the fitted gain (own row) | 4 LSB | 1.31 | 0.85 | 0.56 | dc, CI |
+| Residual pair offset, sigma of 30 samples | 5 mV (stretch 2.5) | 1.67 mV | | | offset, CI |
+| Follower VGS + VDSAT at zero input | 0.54 V | | 0.518 | | headroom, CI |
+| Follower settling | 0.5 LSB | 0.038 | 0.014 | 0.046 | settle, CI |
 | Follower time constant (fs_followers, drawn, biased from fs_iref) | 2.2 ns | 1.51 | 1.71 | 1.30 | follower_tau at a5d444d |
-| Swap kick's sampled excess (own row) | 0.1 LSB | 0.050 | 0.1008 (missed) | 0.052 | kick deck in the model bench, CI |
-| SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54) | 56.77 | 53.46 | 57.28 | model, CI |
-| SFDR, same tone (model) | 56 dB | 63.59 | 58.09 | 66.30 | model, CI |
+| Swap kick's sampled excess (own row) | 0.1 LSB | 0.050 | 0.1006 (missed) | 0.052 | kick deck in the model bench, CI |
+| SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54) | 56.75 | 53.45 | 57.28 | model, CI |
+| SFDR, same tone (model) | 56 dB | 63.57 | 58.10 | 66.31 | model, CI |
 | Model against the transistor dc run | 1 LSB | 1 | 0 | 1 | model, CI |
-| Tone: model SNDR against transistors (own row) | 1 dB | 5.01 (recorded) | 1.08 (missed) | 3.56 (recorded) | tone bench, below |
-| Reference start-up, fast and slow ramps | 2 us | 0.81 | 0.98 | 0.63 | startup, CI |
-| Reference restart after supply dips (own row) | 2 us | 0.80 | 0.96 | 0.62 | dip, CI |
+| Tone: model SNDR against transistors (own row) | 1 dB | 5.01 (recorded) | 0.98 | 3.56 (recorded) | tone bench, below |
+| Reference start-up, fast and slow ramps | 2 us | 0.44 | 0.45 | 0.23 | startup, CI |
+| Reference restart after supply dips (own row) | 2 us | 0.44 | 0.47 | 0.24 | dip, CI |
+| Reference restart after PD and after a 5 ns PD pulse (own row) | 2 us | 0.49 | 0.62 | 0.38 | pd, CI |
+| Supply and reference current in power-down, core and logic (own row) | 1 uA | 10.76 (missed) | 9.55 (missed) | 23.59 (missed) | pd, CI |
+| The same, converter core alone (own row) | 1 uA | 0.19 | 0.009 | 7.19 (missed) | pd, CI |
+| PD falling to the first DVALID (own row) | 4.55 us | 4.508 | | | wake, CI |
+| Codes after PD against those before, 0.7 V (own row) | 2 LSB | 0 | | | wake, CI |
+| Reference back within 1% after PD, whole converter (own row) | 2 us | 0.23 | | | wake, CI |
 | Logic testbench failures, outputs unknown after reset | 0 | 0, 0 | | | logic, CI |
-| Total power, 2 MS/s, normal frames | 400 uW | 309.1 | | | power, CI |
-| Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 4.57, 0.10, 0 | | | flow, CI |
+| Total power, 2 MS/s, normal frames | 400 uW | 362.7 | | | power, CI |
+| Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 4.31, 0.099, 0 | | | flow, CI |
 
-The dc runs at every
-corner reached their operating point without ngspice's transient fallback.
+The overload bench (`make overload`, not in CI) converted full scale to the
+rails on both signs at slow and cold and at fast and hot: the codes rise to
++/-453 and +/-451 and never wrap, and OVR is high from 0.80 V at slow and cold
+and from 0.82 V at fast and hot, low at 0.78 V, and matches the code's own
+test in every frame (runs of this version's benches and logic, the slow and
+cold one after the deck's rail clamp was fixed).
 
-The four planted faults were caught in the clean-clone CI run of 2062ab5: a
-shorted reference resistor (headroom), a shortened gate stub in the
-fs_followers layout (LVS, regenerated for the isolated wells and caught again
-by `signoff run signoff/fs_followers.toml` at a5d444d), DOUT written as SWAP
+In this run the ten dc runs, at every corner, reached their operating point by
+gmin stepping, without ngspice's transient fallback.
+
+In this run three of the four planted faults of the converter's configuration
+were caught: a shorted reference resistor (headroom), DOUT written as SWAP
 then nine bits (logic testbench) and 16 unit capacitors missing from the MSB
-(model SFDR at tt from the model's block decks alone). This version's faults
-run after its spec check, which had not finished when this page was written.
+(model SFDR at tt from the model's block decks alone). The fourth, the
+power-down clamp on IBP drawn as an NMOS to VSS, turns every PMOS follower
+source fully on in power-down (5502 uA against 0.19 uA at tt, pd bench on a
+patched copy), but its row `pd_current_core` already fails without it at
+fast and hot, so signoff cannot credit the catch and the fault stands in
+`signoff/pending`. The shortened gate stub in the fs_followers layout is
+caught by LVS in that block's own configuration, which passed in this run.
 
 The two drawn blocks' own rows run on their Magic extraction in their own
 configurations, which also pass DRC and LVS.
@@ -101,22 +115,25 @@ Gain error against the nominal 1.85 mV LSB is +0.1% at the typical corner
 (model_blocks at tt, after the CDAC's fixed caps were cut) and +0.43% at slow
 and cold (model bench), reported and not judged.
 
-Power broke down as follows at the typical corner in the CI run of 2062ab5
-(power bench, nominal, extracted core), before fs_swapiso was added. This
-version's CI run gives 309.1 uW in all. The converter runs over seven normal frames at 2 MS/s with a
-near-Nyquist -1 dBFS tone and the swap comparator strobing, and the
-clock-gated logic's standard cells run one normal frame on their own supply.
+Power broke down as follows at the typical corner in this version's CI run
+(power bench, nominal, extracted core). The converter runs over seven normal
+frames at 2 MS/s with a near-Nyquist -1 dBFS tone and the swap comparator
+strobing, and the clock-gated logic's standard cells run one normal frame on
+their own supply. The logic's netlist keeps the offset logic and its clock
+gates, and carries the routed block's 24 clock buffers and 212 fF of clock
+wire, which roughly doubled its power against the 53.7 uW of the earlier
+netlist without them.
 
 | Block | Power (uW) |
 |---|---|
-| Main followers (118.6 uA) | 142.4 |
-| Replica followers (52.5 uA) | 63.0 |
-| Reference, mirrors and dividers | 21.4 |
-| Comparators | 20.4 |
-| CDAC and its drivers | 7.1 |
-| Not assigned to a branch | -2.6 |
-| Logic, clock-gated standard cells | 53.7 |
-| Total | 305.4 |
+| Main followers | 145.7 |
+| Replica followers | 64.1 |
+| Reference, mirrors and dividers | 21.3 |
+| Comparators | 19.6 |
+| CDAC and its drivers | 7.0 |
+| Not assigned to a branch | -1.4 |
+| Logic, clock-gated standard cells with the routed clock tree | 106.4 |
+| Total | 362.7 |
 
 The block currents are the supply-side branch currents of each block, so the
 small rest that no branch measures (drivers and displacement currents) is
@@ -137,7 +154,9 @@ both comparators with a `.noise` estimate of the main comparator's noise
 (`model_cdac`), the kick deck's ten DC levels (`kick`), and ramps of 4 V/us
 through the sampling edge (`model_track`). It reads the CDAC capacitors from
 the netlist and makes one whole-converter dc run beside them, which stops
-after the eight DC inputs. It then converts a 4096-sample coherent tone at
+after the eight DC inputs. The model takes VREF as ideal, so that run feeds
+VREF through the former 2 Ohm source, without the dc bench's reference
+network. It then converts a 4096-sample coherent tone at
 -1 dBFS in bin 2047 (999.5 kHz, noise seed 1) and the eight DC inputs. The
 block parameters are nominal, so the model's SNDR is that of a die without
 mismatch. The bench `model_blocks` runs the same model from the block decks
@@ -158,9 +177,11 @@ the transistors near every zero crossing (doc/failures.rst).
 | INL, DNL (LSB, static sweep) | 0.89, 0.25 | 0.45, 0.56 | 0.27, 0.45 |
 | Gain error against 1.85 mV a code (reported, not judged) | -0.73% | -0.21% | -1.68% |
 | Main comparator noise, `.noise` estimate (uV) | 104 | 87 | 134 |
-| Largest model-transistor difference | 0 | 1 (+/-4 mV and -0.35 V) | 1 (+/-0.70 V) |
+| Largest model-transistor difference (earlier run) | 0 | 1 (+/-4 mV and -0.35 V) | 1 (+/-0.70 V) |
 
-At ss_cold and ff_hot the agreement sits at the row's limit with no margin.
+The table's figures come from an earlier model run and were not refreshed.
+In this version's CI run the agreement is 1, 0 and 1 LSB at tt, ss_cold and
+ff_hot, so at tt and ff_hot it sits at the row's limit with no margin.
 
 The step near magnitude 256 at the typical corner (design review, DR13) was
 the swap comparator's kick at its last strobe, held high past the sampling
@@ -195,12 +216,14 @@ from its block decks run in the same bench, and takes nothing from the chunks
 but the instants. Row `tone_agreement` holds the two SNDR figures within 1 dB
 at slow and cold in CI, and `make tone` runs all three corners.
 
-The figures below come from the tone bench of this version at each corner
-(`signoff sim signoff/fagus_swap.toml tone --corner C --samples 0`, run by
-hand with `TONE_JOBS` set; typical and fast and hot are what `make tone`
-adds), transistors on the extracted swap switches and followers and the
-schematic of the rest, noiseless. CI's own run at slow and cold is in the
-results table.
+The slow and cold row comes from this version's CI run. The typical and
+fast and hot rows come from tone benches run by hand on commit 0136434
+(`signoff sim signoff/fagus_swap.toml tone --corner C --samples 0` with
+`TONE_JOBS` set, what `make tone` adds), before the power-down devices and
+the synchronizers, and were not rerun for this version; at slow and cold that
+commit gave the same figures as this one. All are transistors on the
+extracted swap switches and followers and the schematic of the rest,
+noiseless.
 
 | Corner | Transistors SNDR, SFDR (dB) | Model SNDR, SFDR (dB) | SNDR gap | Codes apart, rms and largest (LSB) |
 |---|---|---|---|---|
@@ -257,39 +280,37 @@ moves with its common mode by more than the review allows in 8 of 30 samples
 
 ### CPU time
 
-Each bench's time for one run in the clean-clone CI run of 2062ab5, with all
-eight cores busy (the run's wall time on its own core, from its folder's file
-times; the model and power benches also print each deck's CPU time):
+Each bench's time for one run in this version's clean-clone CI run (d7ca7b2),
+with all eight cores busy: the run's wall time on its own core, from its
+folder's file times, and where the bench prints it, each deck's CPU time.
 
 | Bench | Runs in CI | Time of one run |
 |---|---|---|
-| dc | 10 | 7.8 to 9.7 min |
-| model (dc deck beside four block decks) | 3 | 8.1 to 8.5 min (dc deck 7.1 to 7.6 min of CPU, block decks 1.6 to 1.7 min) |
-| settle | 3 | 5.2 to 5.7 min |
-| power (two decks side by side) | 1 | 5.5 min (4.5 and 5.4 min of CPU) |
-| flow | 1 | 3.3 min |
-| model_blocks | 1, and once for the planted CDAC fault | 1.4 min, 1.1 min |
-| offset | 30 | 23 to 39 s |
-| startup, dip, headroom, logic | 8 | under 5 s |
+| dc | 10 | 23 to 28 min |
+| model (dc deck beside the block decks) | 3 | 21 to 22.5 min (dc deck 16.0 to 16.7 min of CPU, block decks 12.3 to 12.8 min) |
+| tone, slow and cold (four chunks and the block decks side by side) | 1 | about 31 min (chunks 20.2 to 21.8 min of CPU each, block decks 13.0 min) |
+| settle | 3 | 15 to 17.6 min |
+| wake | 1 | 15.6 min |
+| power (two decks side by side) | 1 | 19 min (converter 10.8 and logic 15.7 min of CPU) |
+| model_blocks | 1, and once for the planted CDAC fault | 14 min |
+| flow | 1 | 8.5 min (6.5 min of CPU) |
+| pd (two decks side by side) | 3 | 2.5 to 2.8 min (core deck 0.8 to 1.0 min, logic deck 2.1 min of CPU) |
+| offset | 30 | 54 to 62 s |
+| startup, dip, headroom, logic | 8 | under 15 s |
 
-The whole `.ci/run` took 22.8 minutes on 8 cores: 21.1 minutes for the spec
-check, 1.1 minutes for the faults, and the rest for the build, the
-measurement tests and the two drawn blocks' configurations. The same dc deck
-took 17 to 19 minutes a run in the CI run of f59da3b, so CI's wall time moves
-with the machine's speed and load as much as with the benches. `make modes`
-takes about 15 minutes of one core for each of its four converter runs,
-`make comparator` about 50 minutes (30 samples), and `make crossings` about
-15 minutes, all three measured on the machine of f59da3b's CI run.
-
-This version adds the tone bench at slow and cold (eight chunks of about 11.5
-minutes of CPU each with all cores busy, about 100 core-minutes with its block
-decks), and two block decks to every model run, the kick deck (about 6 minutes
-of CPU) and the track deck (about 4 minutes), so a model run's block decks
-now take longer than its dc deck. In this version's fresh-clone CI run the
-dc runs took 19 to 22 minutes each, against 7.8 to 9.7 in the run of 2062ab5,
-because the benches now ask for more processes than there are cores; that run
-had not finished after 38 minutes, so CI is well over its 30-minute aim
-(`signoff/pending`).
+The whole `.ci/run` took 86 minutes on 8 cores (5145 s): 74.5 minutes for the
+spec check, 10 minutes for the faults, and the rest for the build, the
+measurement tests and the two drawn blocks' configurations. That is far over
+the 30-minute aim (`signoff/pending`). A converter microsecond costs about
+0.8 minutes of CPU on a quiet machine and about 2 with eight runs side by
+side, so most benches above run past 8 minutes of one core only under CI's
+load. By that ratio the wake bench (8.1 us) should take about 6.5 minutes
+on a quiet machine, while the logic power deck (15.7 minutes of CPU under
+load) is estimated at about 10, over the 8-minute budget; neither was timed
+on a quiet machine. `make overload` takes about 20 minutes of one core for
+each of its two corners under a partly loaded machine. `make modes`, `make
+comparator` and `make crossings` were last measured on the machine of
+f59da3b's CI run (about 15, 50 and 15 minutes).
 
 ## Use
 
