@@ -86,16 +86,12 @@ def frames(table):
     return [(volts, code, levels) for _, volts, code, levels in sampled_frames(table)]
 
 
-def sampled_frames(table):
-    """[(sampling instant, input volts at that instant, code, (VCMT, top-plate common
-    mode) at the last strobe)], the instant interpolated between the table's points."""
+def conversion_points(table):
+    """DVALID's threshold, and for each DVALID pulse the index of the last SMP
+    fall before it and the index at which its code is read."""
     times = column(table, "time")
-    vcmt = column(table, "vcmt")
-    top_cm = column(table, "top_cm")
     valid = column(table, "v(dvalid)", "dvalid")
     strobe = column(table, "v(smp)", "smp")
-    applied = column(table, "v(vd)", "vd")
-    bits = [column(table, f"v(dout{bit})", f"dout{bit}") for bit in reversed(range(BITS))]
     high = max(valid)
     if high <= 0:
         raise MeasureError("DVALID never rose")
@@ -106,16 +102,34 @@ def sampled_frames(table):
         before = [index for index in samples if index < edge]
         if not before:
             raise MeasureError(f"no sampling edge before the conversion at {times[edge]:.4g} s")
-        read = index_at(times, times[edge] + READ_DELAY_S)
-        code = twos_complement([int(bit[read] >= threshold) for bit in bits])
-        index = before[-1]
+        found.append((before[-1], index_at(times, times[edge] + READ_DELAY_S)))
+    if not found:
+        raise MeasureError("DVALID never rose")
+    return threshold, found
+
+
+def code_at(table, read, threshold):
+    bits = [column(table, f"v(dout{bit})", f"dout{bit}") for bit in reversed(range(BITS))]
+    return twos_complement([int(bit[read] >= threshold) for bit in bits])
+
+
+def sampled_frames(table):
+    """[(sampling instant, input volts at that instant, code, (VCMT, top-plate common
+    mode) at the last strobe)], the instant interpolated between the table's points."""
+    times = column(table, "time")
+    vcmt = column(table, "vcmt")
+    top_cm = column(table, "top_cm")
+    strobe = column(table, "v(smp)", "smp")
+    applied = column(table, "v(vd)", "vd")
+    threshold, points = conversion_points(table)
+    found = []
+    for index, read in points:
+        code = code_at(table, read, threshold)
         fraction = crossing(times, strobe, index, threshold)
         instant = times[index - 1] + fraction * (times[index] - times[index - 1])
         volts = applied[index - 1] + fraction * (applied[index] - applied[index - 1])
         strobe_index = index_at(times, times[index] + LAST_STROBE_S)
         found.append((instant, volts, code, (vcmt[strobe_index], top_cm[strobe_index])))
-    if not found:
-        raise MeasureError("DVALID never rose")
     return found
 
 

@@ -8,7 +8,7 @@ and the codes must rise with the input's magnitude and keep its sign.
 
 import sys
 
-from measure.dc import READ_DELAY_S, column, falling, index_at, read_table, rising, twos_complement, BITS
+from measure.dc import code_at, column, conversion_points, read_table
 from measure.logfile import MeasureError, main
 
 FULL_SCALE_CODE = 432
@@ -20,26 +20,10 @@ OUTSIDE_V = 0.82
 
 def frames(table):
     """[(input volts at the sampling edge, code, OVR)] in the order converted."""
-    times = column(table, "time")
-    valid = column(table, "v(dvalid)", "dvalid")
-    strobe = column(table, "v(smp)", "smp")
     applied = column(table, "v(vd)", "vd")
     flag = column(table, "v(ovr)", "ovr")
-    bits = [column(table, f"v(dout{bit})", f"dout{bit}") for bit in reversed(range(BITS))]
-    high = max(valid)
-    if high <= 0:
-        raise MeasureError("DVALID never rose")
-    threshold = high / 2
-    samples = falling(strobe, threshold)
-    found = []
-    for edge in rising(valid, threshold):
-        before = [index for index in samples if index < edge]
-        if not before:
-            raise MeasureError(f"no sampling edge before the conversion at {times[edge]:.4g} s")
-        read = index_at(times, times[edge] + READ_DELAY_S)
-        code = twos_complement([int(bit[read] >= threshold) for bit in bits])
-        found.append((applied[before[-1]], code, int(flag[read] >= threshold)))
-    return found
+    threshold, points = conversion_points(table)
+    return [(applied[index], code_at(table, read, threshold), int(flag[read] >= threshold)) for index, read in points]
 
 
 def check(converted):

@@ -2,7 +2,7 @@
 
 import sys
 
-from measure.dc import column, falling, read_table, rising, sampled_frames
+from measure.dc import column, crossing, falling, read_table, rising, sampled_frames
 from measure.logfile import MeasureError, main
 
 # The reference counts as back once its core current stays within this fraction
@@ -14,8 +14,7 @@ BEFORE_PD_S = 0.5e-6
 
 
 def edge_time(times, values, index, threshold):
-    before, after = values[index - 1], values[index]
-    fraction = (before - threshold) / (before - after)
+    fraction = crossing(times, values, index, threshold)
     return times[index - 1] + fraction * (times[index] - times[index - 1])
 
 
