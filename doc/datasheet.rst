@@ -268,11 +268,11 @@ The total misses the 1 uA that the power-down row allows at every corner. In
 the logic the synchronizer's two flip-flops, the core clock gate and the
 clock tree's root buffers still see every clock edge, so the receiver should
 stop clk during power-down, and at fast and hot the standard cells then still
-leak 4.07 uA. The core's 7.19 uA at fast and hot is the leakage of the
-followers' NMOS sinks at zero gate voltage. The tt row comes from the pd
-bench of this version. The other figures come from separate runs of the
-bench's two decks, the core deck and the logic deck (whose clock tree is
-that of the routed block).
+leak 4.07 uA (a hand run of the logic deck with the clock stopped). The
+core's 7.19 uA at fast and hot is the leakage of the followers' NMOS sinks at
+zero gate voltage. The table comes from the pd bench in the clean-clone CI
+run of d7ca7b2, transistors, with the logic's clock tree taken from the
+routed block.
 
 Overload
 --------

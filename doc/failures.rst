@@ -367,6 +367,15 @@ Follower sinks that leak in power-down at fast and hot
    within 1% in the wake bench (5.06 us). It was not kept. The row stays unmet
    in ``signoff/pending``.
 
+A planted power-down fault that signoff could not credit
+   The planted fault that draws the IBP clamp as an NMOS to VSS turns every
+   PMOS follower source fully on in power-down (5502 uA against 0.19 uA at
+   tt). It was aimed at ``pd_current_core``, which already fails at fast and
+   hot without it, so the faults check of the clean-clone CI run of d7ca7b2
+   failed with "fails without the fault too". Not fixed in the circuit: the
+   fault stands in ``signoff/pending`` until the core's power-down current is
+   met.
+
 Slow restart after power-down
    The start-up's charging device (2u/0.5u) lifted START at about 70 nA once
    the core ran, so the kick stayed on for over a microsecond and the reference
