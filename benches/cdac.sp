@@ -24,9 +24,6 @@ vcmt vcmt_source 0 {7*vref/12}
 rcmt vcmt_source vcmt 1k
 xcmt vcmt vss cap_cmim w=81.6u l=81.6u
 
-* main comparator input stand-in, about 20 fF a side
-xloadp topp vss cap_cmim w=3.6u l=3.6u
-xloadn topn vss cap_cmim w=3.6u l=3.6u
 
 * frame timing, 15.625 ns cycles, frame A cycle 0 at 10 ns, frame B 500 ns later
 * TRK starts high, as if the previous frame had just ended.
@@ -60,6 +57,24 @@ rdac1 dac1_source dac1 200
 rdac0 dac0_source dac0 200
 
 xdut fn fp rn rp vcmt vref topp topn trk smp dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vdd vss fs_cdac
+
+* main comparator on the top plates, strobed on the even cycles 10 to 28 of both
+* frames as in the converter, so each reading 0.5 ns before a strobe carries the
+* last strobe's kick
+vckc ckc_source 0 pwl(0 0 166.25n 0 166.35n {vdd} 174.0625n {vdd} 174.1625n 0 197.5n 0 197.6n {vdd}
++ 205.3125n {vdd} 205.4125n 0 228.75n 0 228.85n {vdd} 236.5625n {vdd} 236.6625n 0 260n 0 260.1n
++ {vdd} 267.8125n {vdd} 267.9125n 0 291.25n 0 291.35n {vdd} 299.0625n {vdd} 299.1625n 0 322.5n 0
++ 322.6n {vdd} 330.3125n {vdd} 330.4125n 0 353.75n 0 353.85n {vdd} 361.5625n {vdd} 361.6625n 0 385n
++ 0 385.1n {vdd} 392.8125n {vdd} 392.9125n 0 416.25n 0 416.35n {vdd} 424.0625n {vdd} 424.1625n 0
++ 447.5n 0 447.6n {vdd} 455.3125n {vdd} 455.4125n 0 666.25n 0 666.35n {vdd} 674.0625n {vdd}
++ 674.1625n 0 697.5n 0 697.6n {vdd} 705.3125n {vdd} 705.4125n 0 728.75n 0 728.85n {vdd} 736.5625n
++ {vdd} 736.6625n 0 760n 0 760.1n {vdd} 767.8125n {vdd} 767.9125n 0 791.25n 0 791.35n {vdd}
++ 799.0625n {vdd} 799.1625n 0 822.5n 0 822.6n {vdd} 830.3125n {vdd} 830.4125n 0 853.75n 0 853.85n
++ {vdd} 861.5625n {vdd} 861.6625n 0 885n 0 885.1n {vdd} 892.8125n {vdd} 892.9125n 0 916.25n 0
++ 916.35n {vdd} 924.0625n {vdd} 924.1625n 0 947.5n 0 947.6n {vdd} 955.3125n {vdd} 955.4125n 0)
+rckc ckc_source ckc 200
+xmain topp topn ckc cmp cmpb vdd vss fs_strongarm
+.nodeset v(cmp)=0 v(cmpb)={vdd}
 
 .tran 0.2n 1002.0875n 0 1n
 .save v(topp) v(topn)

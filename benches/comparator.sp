@@ -61,12 +61,21 @@ rshort short0 short 200
 vmid mid0 0 0.6
 rmid mid0 midref 2k
 xswitch vinp vinn midref gn gp swp trk short vddw 0 fs_swap
-xgaten gn 0 cap_cmim w=5.2u l=5.2u
-xgatep gp 0 cap_cmim w=5.2u l=5.2u
+
+* The followers load GN and GP, biased from the converter's own reference and
+* loaded by one CDAC section each, as in the swap_ron bench.
+vreference vref 0 {vref}
+xiref ibn ibp vcm_tap vcmt vref 0 vddw 0 fs_iref
+xfollow gn gp midref fn fp rn rp ibn ibp 0 vddw 0 fs_followers
+xloadfn fn 0 cap_cmim w=31.95u l=31.95u
+xloadfp fp 0 cap_cmim w=31.95u l=31.95u
+xloadrn rn 0 cap_cmim w=31.95u l=31.95u
+xloadrp rp 0 cap_cmim w=31.95u l=31.95u
 
 * Both SR latches start from a definite state, because a DC solution with
 * them balanced did not always converge under mismatch.
 .nodeset v(cmp)=0 v(cmpn)={vdd} v(swapp)=0 v(swp)={vdd}
+.nodeset v(ibn)=0.25 v(ibp)=0.8 v(vcm_tap)=0.6 v(vcmt)=0.7
 
 .control
 let vddv = @vddm[dc]

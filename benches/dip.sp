@@ -17,7 +17,7 @@ rgn insrc gn 5k
 rgp insrc gp 5k
 
 xref ibn ibp vcm vcmt vref 0 viref 0 fs_iref
-xdut gn gp vcm fn fp rn rp ibn ibp vfol 0 fs_followers
+xdut gn gp vcm fn fp rn rp ibn ibp 0 vfol 0 fs_followers
 xcmn fn 0 cap_cmim w=31.6u l=31.6u
 xcmp fp 0 cap_cmim w=31.6u l=31.6u
 xcxn rn 0 cap_cmim w=31.6u l=31.6u

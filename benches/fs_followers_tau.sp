@@ -19,7 +19,7 @@ rgp gp_source gp 1.8k
 vcm cm_source 0 0.6
 rcm cm_source vcm 5k
 
-xdut gn gp vcm fn fp rn rp ibn ibp vdd vss fs_followers
+xdut gn gp vcm fn fp rn rp ibn ibp 0 vdd vss fs_followers
 
 * CM on the main outputs and CX on the replicas
 xcmn fn vss cap_cmim w=31.6u l=31.6u

@@ -11,7 +11,7 @@ vgp gpsrc 0 0.6
 rgn gnsrc gn 5k
 rgp gpsrc gp 5k
 
-xdut gn gp vcm fn fp rn rp ibn ibp vdd 0 fs_followers
+xdut gn gp vcm fn fp rn rp ibn ibp 0 vdd 0 fs_followers
 xref ibn ibp vcm vcmt vref 0 vdd 0 fs_iref
 
 * CM on FN and FP, CX on RN and RP

@@ -157,7 +157,7 @@ xswapisoa vinpa vinna cksa sinpa sinna vdd vss fs_swapiso
 xswapcmpa sinpa sinna cksa swpba swpa vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xswapa vinpa vinna cmsa gna gpa swpa trka short vdd vss fs_swap
-xfollowa gna gpa cmsa fna fpa rna rpa ibna ibpa vdd vss fs_followers
+xfollowa gna gpa cmsa fna fpa rna rpa ibna ibpa 0 vdd vss fs_followers
 xcdaca fna fpa rna rpa vcmta vrefa toppa topna trka smpa dac9a dac8a dac7a dac6a dac5a dac4a dac3a dac2a dac1a dac0a vdd vss fs_cdac
 rckca ckc_source ckca 200
 xmaina toppa topna ckca cmpa cmpba vdd vss fs_strongarm
@@ -189,7 +189,7 @@ xswapisob vinpb vinnb cksb sinpb sinnb vdd vss fs_swapiso
 xswapcmpb sinpb sinnb cksb swpbb swpb vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xswapb vinpb vinnb cmsb gnb gpb swpb trkb short vdd vss fs_swap
-xfollowb gnb gpb cmsb fnb fpb rnb rpb ibnb ibpb vdd vss fs_followers
+xfollowb gnb gpb cmsb fnb fpb rnb rpb ibnb ibpb 0 vdd vss fs_followers
 xcdacb fnb fpb rnb rpb vcmtb vrefb toppb topnb trkb smpb dac9b dac8b dac7b dac6b dac5b dac4b dac3b dac2b dac1b dac0b vdd vss fs_cdac
 rckcb ckc_source ckcb 200
 xmainb toppb topnb ckcb cmpb cmpbb vdd vss fs_strongarm

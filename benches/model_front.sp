@@ -25,7 +25,7 @@ vshort short 0 0
 xiref ibn ibp vcm vcmt vref 0 vdd vss fs_iref
 xcmsense vinp vinn cms vss fs_cmsense
 xswap vinp vinn cms gn gp swp trk short vdd vss fs_swap
-xfollow gn gp cms fn fp rn rp ibn ibp vdd vss fs_followers
+xfollow gn gp cms fn fp rn rp ibn ibp 0 vdd vss fs_followers
 .nodeset v(vcm)=0.6 v(vcmt)=0.7 v(cms)=0.6
 
 * loads while tracking: one CDAC section each and the wire estimates

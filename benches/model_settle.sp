@@ -76,7 +76,7 @@ xswapcmp sinp sinn cks swpb swp vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xcmsense vinp vinn cms vss fs_cmsense
 xswap vinp vinn cms gn gp swp trk short vdd vss fs_swap
-xfollow gn gp cms fn fp rn rp ibn ibp vdd vss fs_followers
+xfollow gn gp cms fn fp rn rp ibn ibp 0 vdd vss fs_followers
 xcdac fn fp rn rp vcmt vref topp topn trk smp dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vdd vss fs_cdac
 .nodeset v(vcm)=0.6 v(vcmt)=0.7 v(cms)=0.6 v(swpb)={vdd} v(swp)=0
 

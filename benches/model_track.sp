@@ -143,7 +143,7 @@ xswapisoa vinpa vinna cksa sinpa sinna vdd vss fs_swapiso
 xswapcmpa sinpa sinna cksa swpba swpa vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xswapa vinpa vinna cmsa gna gpa swpa trka short vdd vss fs_swap
-xfollowa gna gpa cmsa fna fpa rna rpa ibna ibpa vdd vss fs_followers
+xfollowa gna gpa cmsa fna fpa rna rpa ibna ibpa 0 vdd vss fs_followers
 xcdaca fna fpa rna rpa vcmta vrefa toppa topna trka smpa dac9a dac8a dac7a dac6a dac5a dac4a dac3a dac2a dac1a dac0a vdd vss fs_cdac
 rckca ckc_source ckca 200
 xmaina toppa topna ckca cmpa cmpba vdd vss fs_strongarm

@@ -51,7 +51,7 @@ vin insrc 0 {cm}
 rgn insrc gn 5k
 rgp insrc gp 5k
 xref ibn ibp vcm3 vcmt3 vref3 wake vdd3 0 fs_iref
-xdut gn gp vcm3 fn fp rn rp ibn ibp vbias 0 fs_followers
+xdut gn gp vcm3 fn fp rn rp ibn ibp wake vbias 0 fs_followers
 xcmn fn 0 cap_cmim w=31.6u l=31.6u
 xcmp fp 0 cap_cmim w=31.6u l=31.6u
 xcxn rn 0 cap_cmim w=31.6u l=31.6u

@@ -89,7 +89,7 @@ xswapcmpa sinpa sinna cks swpba swpa vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xcmsensea vinpa vinna cmsa vss fs_cmsense
 xswapa vinpa vinna cmsa gna gpa swpa trk short vdd vss fs_swap
-xfollowa gna gpa cmsa fna fpa rna rpa ibna ibpa vdd vss fs_followers
+xfollowa gna gpa cmsa fna fpa rna rpa ibna ibpa 0 vdd vss fs_followers
 xcdaca fna fpa rna rpa vcmta vref toppa topna trk smp dac9a dac8a dac7a dac6a dac5a dac4a dac3a dac2a dac1a dac0a vdd vss fs_cdac
 xmaina toppa topna ckc cmpa cmpna vdd vss fs_strongarm
 * estimated wire loads
@@ -110,7 +110,7 @@ xswapcmpb sinpb sinnb cks swpbb swpb vdd vss fs_strongarm
 + w_in=32u l_in=0.4u ng_in=16 w_tail=1u l_tail=1u w_cap=3u
 xcmsenseb vinpb vinnb cmsb vss fs_cmsense
 xswapb vinpb vinnb cmsb gnb gpb swpb trk short vdd vss fs_swap
-xfollowb gnb gpb cmsb fnb fpb rnb rpb ibnb ibpb vdd vss fs_followers
+xfollowb gnb gpb cmsb fnb fpb rnb rpb ibnb ibpb 0 vdd vss fs_followers
 xcdacb fnb fpb rnb rpb vcmtb vref toppb topnb trk smp dac9b dac8b dac7b dac6b dac5b dac4b dac3b dac2b dac1b dac0b vdd vss fs_cdac
 xmainb toppb topnb ckc cmpb cmpnb vdd vss fs_strongarm
 * estimated wire loads

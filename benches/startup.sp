@@ -26,14 +26,14 @@ rgn2 insrc gn2 5k
 rgp2 insrc gp2 5k
 
 xref1 ibn1 ibp1 vcm1 vcmt1 vref1 0 viref1 0 fs_iref
-xdut1 gn1 gp1 vcm1 fn1 fp1 rn1 rp1 ibn1 ibp1 vfol1 0 fs_followers
+xdut1 gn1 gp1 vcm1 fn1 fp1 rn1 rp1 ibn1 ibp1 0 vfol1 0 fs_followers
 xcmn1 fn1 0 cap_cmim w=31.6u l=31.6u
 xcmp1 fp1 0 cap_cmim w=31.6u l=31.6u
 xcxn1 rn1 0 cap_cmim w=31.6u l=31.6u
 xcxp1 rp1 0 cap_cmim w=31.6u l=31.6u
 
 xref2 ibn2 ibp2 vcm2 vcmt2 vref2 0 viref2 0 fs_iref
-xdut2 gn2 gp2 vcm2 fn2 fp2 rn2 rp2 ibn2 ibp2 vfol2 0 fs_followers
+xdut2 gn2 gp2 vcm2 fn2 fp2 rn2 rp2 ibn2 ibp2 0 vfol2 0 fs_followers
 xcmn2 fn2 0 cap_cmim w=31.6u l=31.6u
 xcmp2 fp2 0 cap_cmim w=31.6u l=31.6u
 xcxn2 rn2 0 cap_cmim w=31.6u l=31.6u

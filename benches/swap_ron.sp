@@ -26,7 +26,7 @@ xdut vinp vinn midref gn gp swp trk short vdd 0 fs_swap
 * during a flip (up to about 0.2 pF) depends on how fast their outputs follow.
 vreference vref 0 {vref}
 xiref ibn ibp vcm_tap vcmt vref 0 vdd 0 fs_iref
-xfollow gn gp midref fn fp rn rp ibn ibp vdd 0 fs_followers
+xfollow gn gp midref fn fp rn rp ibn ibp 0 vdd 0 fs_followers
 xloadfn fn 0 cap_cmim w=31.95u l=31.95u
 xloadfp fp 0 cap_cmim w=31.95u l=31.95u
 xloadrn rn 0 cap_cmim w=31.95u l=31.95u

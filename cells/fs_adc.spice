@@ -20,7 +20,7 @@ xswapcmp SINP SINN CKS SWPB SWP VDD VSS fs_strongarm
 xswap VINP VINN CMS GN GP SWP TRK SHORT VDD VSS fs_swap
 
 * buffer pair and replicas
-xfollow GN GP CMS FN FP RN RP IBN IBP VDD VSS fs_followers
+xfollow GN GP CMS FN FP RN RP IBN IBP PD VDD VSS fs_followers
 
 * sampling DAC
 xcdac FN FP RN RP VCMT VREF TOPP TOPN TRK SMP DAC9 DAC8 DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 VDD VSS fs_cdac

@@ -30,8 +30,12 @@ xme IBN IBP VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 $ quarter source unit
 xmd IBN IBN VSS VSS sg13_lv_nmos w=11u l=1u ng=2
 
 * Bias line decoupling
-xcbn IBN VSS cap_cmim w=20u l=20u $ 0.6 pF, small beside the sink gates
-xcbp VDD IBP cap_cmim w=20u l=20u
+* The swap comparator's strobes move FN by tens of mV, and the sinks' drains couple
+* that into IBN. The main and replica followers answer a step on IBN differently, so
+* what is left of it at the sampling edge reaches the magnitude. More capacitance on
+* IBP made that worse at the typical corner, so IBP keeps its 0.6 pF.
+xcbn IBN VSS cap_cmim w=56.6u l=56.6u $ 4.8 pF, about three times the sink gates', cuts the kick on IBN to a third
+xcbp VDD IBP cap_cmim w=20u l=20u $ 0.6 pF, small beside the source gates
 
 * Start-up
 * START rests on its capacitor at power-up, so xms3 lifts VC until the core pulls P1

@@ -1,11 +1,13 @@
 * Swap switches with break-before-make drivers
 .subckt fs_swap VINP VINN VCM GN GP SWP TRK SHORT VDD VSS
 
-* input inverters, minimum size
+* input inverters
+* SWP's inverter is twice the minimum, because swapb starts the slowest path of a
+* flip (SWP falling to the straight routing's gates).
 xinvshp shortb SHORT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xinvshn shortb SHORT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xinvswp swapb SWP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xinvswn swapb SWP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xinvswp swapb SWP VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+xinvswn swapb SWP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * routing hold, high unless tracking with the ties open (small NAND3)
 xholdp1 hold TRK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -18,11 +20,13 @@ xholdn3 hold2 tieb VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 * straight routing request, NOR of SWP, hold and the crossed enable
 * Each NOR takes the other routing's last driver output, so one set of gates
 * is fully open before the other starts to close. The 1.8u PMOS stacks keep
-* the rising edge near the falling one.
+* the rising edge near the falling one. The SWP and swapb pull-downs are 0.6u to
+* shorten the path from SWP to the new routing's gates. Wider gate drivers did not
+* shorten it.
 xstrp1 str1 SWP VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
 xstrp2 str2 hold str1 VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
 xstrp3 str cross str2 VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
-xstrn1 str SWP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xstrn1 str SWP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xstrn2 str hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xstrn3 str cross VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -30,7 +34,7 @@ xstrn3 str cross VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xcrsp1 crs1 swapb VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
 xcrsp2 crs2 hold crs1 VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
 xcrsp3 crs straight crs2 VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
-xcrsn1 crs swapb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xcrsn1 crs swapb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xcrsn2 crs hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xcrsn3 crs straight VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 

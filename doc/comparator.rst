@@ -123,6 +123,12 @@ figures but not the main comparator's.
      - 1
      - S, A, S
 
+The RON, gap and routing delay rows come from runs made before the swap
+switches' request NORs were strengthened. After that change the routing delay
+at slow and cold is 0.70 ns on the schematic, and 0.613, 0.848 and 0.433 ns at
+tt, ss_cold and ff_hot on the extracted layout (swap_ron bench), while RON
+did not move.
+
 Without mismatch every main trip point lies within 0.04 mV of zero (the
 bisection resolves 6 uV), so the nominal offsets are not listed. The swap
 comparator's offset is not given at 0.2 V common mode, because its NMOS pair
@@ -131,6 +137,61 @@ full-scale case of 0.2 V against 1.0 V resolves in 1.36 ns at slow and cold
 (run A). The main comparator's offset sigma is largest at the typical corner
 and 0.90 V, with 1.60 mV over 30 samples (run D) against 2.5 mV. An earlier
 40-sample run at that point gave 2.0 mV. It is not among the runs listed here.
+
+Real loads
+----------
+
+The comparator bench used to load GN and GP with 40 fF stand-ins for the
+follower gates, and the CDAC bench its top plates with 20 fF for the main
+comparator. Both now carry the real blocks: the swap switches drive the
+followers, biased from fs_iref and loaded by one CDAC section each, and the
+main comparator sits on the top plates, strobed on the converter's cycles.
+Nominal runs at slow and cold on this version, with fs_swap and fs_followers
+extracted, give the figures below (``signoff sim signoff/fagus_swap.toml
+comparator --corner ss_cold --samples 0`` and the same for ``cdac``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Stand-ins (run A)
+     - Real loads
+     - Budget
+   * - Swap decision time for 5 mV (ns)
+     - 2.25
+     - 2.58
+     - 3
+   * - Swap decision at full scale, 0.2 V against 1.0 V (ns)
+     - 1.36
+     - 1.39
+     -
+   * - Swap kick on the 5 kOhm inputs (mV)
+     - 34
+     - 26
+     -
+   * - Swap trip point without mismatch at 0.6 / 1.0 V (mV)
+     - not listed
+     - 0.53 / 1.38
+     -
+   * - Main decision time for 0.4 mV at 0.48 / 0.55 / 0.72 / 0.90 V (ns)
+     - 3.20 / 2.50 / 2.02 / 2.08
+     - 3.19 / 2.50 / 2.02 / 2.08
+     - 5
+   * - CDAC residue 15 ns after the largest step (LSB)
+     -
+     - 0.023
+     -
+   * - CDAC nine-bit span at the follower outputs (mV)
+     -
+     - 880.4
+     -
+
+With the real load the swap comparator trips 0.5 to 1.4 mV off zero without
+mismatch. The stand-in runs did not list this figure, and its cause was not
+run down. It adds to a mismatch sigma of 2.05 / 2.91 mV (run B, with the
+stand-ins), and the 3.5 mV budget is for the sigma alone, so the 30-sample
+run with the real load is still to be made. The CDAC figures are the first
+from this bench with the real comparator, so there is no stand-in column.
 
 Common mode down to 0.48 V
 --------------------------

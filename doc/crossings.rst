@@ -190,10 +190,9 @@ The RON budget is the architecture's (Blocks), and the gap and delay budgets
 are those of the comparator and swap switch figures. These runs are on the
 schematic with MIM stand-ins for the follower gates. On the extracted swap
 switches, with the followers themselves as their load (swap_ron bench at the
-signed-off corners, this version), the SWP to gate delay is 0.735, 1.025 and
-0.519 ns at tt, ss_cold and ff_hot, so slow and cold is 25 ps over its 1 ns
-budget (it read 1.023 ns with the stand-ins too), and GN settles after the
-flip in 9.44, 12.21 and 7.45 ns. The passive crossings
+signed-off corners, this version), the SWP to gate delay is 0.613, 0.848 and
+0.433 ns at tt, ss_cold and ff_hot, within its 1 ns budget, and GN settles
+after the flip in 9.35, 12.08 and 7.40 ns. The passive crossings
 change only the MIM stand-ins for the follower gates, so they repeat the RON,
 gap and delay of their transistor corner and move the settling a little. The
 worst RON stays at slow and cold. The hot corners bring the open gate

@@ -220,15 +220,19 @@ Power-down
 
 PD is active high and asynchronous, and one pin drives fs_adc and fs_sar. In
 fs_adc it stops the reference core and its start-up, pulls IBP to VDD and IBN
-to VSS so that every follower current source turns off, and opens the foot of
-both divider strings, so VCM and VCMT rise to VREF. In fs_sar the pin holds
-trk, smp, cks, ckc, short, dac and dvalid low at once, so neither comparator
-is strobed, and it reaches the logic's state through the reset synchronizer,
-which stops the core's clock behind a clock gate. dout and the offset estimate
-are kept.
+to VSS so that every follower current source turns off, opens the foot of
+both divider strings, so VCM and VCMT rise to VREF, and opens a PMOS header on
+the NMOS followers' drains and an NMOS footer on the PMOS followers' drains,
+because the followers' sinks still leak several microamperes at fast and hot
+with their gates at the rail. In fs_sar the pin holds trk, smp, cks, ckc,
+short, dac and dvalid low at once, so neither comparator is strobed, and it
+reaches the logic's state through the reset synchronizer, which stops the
+core's clock behind a clock gate. Once the core has stopped, a second clock
+gate on the clk pin closes too, so clk may keep running in power-down. dout
+and the offset estimate are kept.
 
 When PD falls, the reference restarts through the same start-up as at
-power-up, within 0.62 us at every corner and also after a 5 ns runt pulse
+power-up, within 0.70 us at every corner and also after a 5 ns runt pulse
 (pd bench). The logic starts its first frame at the third rising edge after
 PD falls and discards eight wake frames, so the first dvalid comes 4.51 us
 after PD falls (between 4.50 and 4.52 us with PD's phase to clk), and its
@@ -252,27 +256,26 @@ from the driver, 1.3 uA at full scale.
      - Logic
      - Total
    * - tt
-     - 0.19 uA
-     - 10.6 uA
-     - 10.8 uA
+     - 0.019 uA
+     - 0.80 uA
+     - 0.82 uA
    * - ss_cold
-     - 0.009 uA
-     - 9.5 uA
-     - 9.5 uA
+     - 0.002 uA
+     - 0.67 uA
+     - 0.67 uA
    * - ff_hot
-     - 7.19 uA
-     - 16.4 uA
-     - 23.6 uA
+     - 0.94 uA
+     - 4.85 uA
+     - 5.79 uA
 
-The total misses the 1 uA that the power-down row allows at every corner. In
-the logic the synchronizer's two flip-flops, the core clock gate and the
-clock tree's root buffers still see every clock edge, so the receiver should
-stop clk during power-down, and at fast and hot the standard cells then still
-leak 4.07 uA (a hand run of the logic deck with the clock stopped). The
-core's 7.19 uA at fast and hot is the leakage of the followers' NMOS sinks at
-zero gate voltage. The table comes from the pd bench in the clean-clone CI
-run of d7ca7b2, transistors, with the logic's clock tree taken from the
-routed block.
+At fast and hot the total misses the 1 uA that the power-down row allows,
+because the logic's standard cells leak 4.07 uA there with no clock at all,
+and the kit has no power switch cell. The logic must keep the offset estimate
+and dout through power-down, so its supply cannot simply be cut. At typical
+and at slow and cold the IP meets the row with the clock running. The table
+comes from the pd bench on this version, transistors, with the drawn
+followers and swap switches extracted and the logic's clock tree taken from
+its routed block.
 
 Overload
 --------
@@ -355,6 +358,50 @@ input +0.35 V). The dc bench converts one frame with a 50 mV common-mode step
 
 For example, 10 mV of common mode at 1 MHz leaves about 0.2 mV in the
 magnitude, about 0.1 LSB.
+
+CDAC linearity
+--------------
+
+The CDAC is binary today. We measure its DNL at the major transitions of the
+magnitude search with the cdac_dnl bench, on transistors: fs_cdac with its
+bottom-plate switches and drivers, and the main comparator on the top plates.
+Each of three frames samples a fixed magnitude and steps through the codes on
+either side of the transitions near it, and the top-plate difference is read
+0.3 ns before each strobe. A transition's DNL is its step over the LSB, less
+one, where the LSB is the mean step over the nine-bit span (0.81 mV at the top
+plates). Without mismatch every transition is within 0.024 LSB of an ideal
+step at all three corners. Over 30 mismatch samples at the typical corner the
+mid-code transition has a sigma of 0.16 LSB, close to the 0.2 LSB that the
+kit's MIM matching predicts for 1.3 um2 units, and the worst transition of
+any sample reaches 0.38 LSB. A segmented CDAC is planned to remove this step.
+
+.. list-table:: Binary CDAC DNL, typical corner (cdac_dnl bench, nominal and 30 samples)
+   :header-rows: 1
+
+   * - Transition
+     - Nominal (LSB)
+     - Sigma (LSB)
+     - Worst sample (LSB)
+   * - 255 to 256
+     - -0.007
+     - 0.157
+     - +0.317
+   * - 127 to 128
+     - +0.024
+     - 0.143
+     - +0.380
+   * - 63 to 64
+     - +0.004
+     - 0.122
+     - +0.236
+   * - 31 to 32
+     - +0.003
+     - 0.063
+     - -0.163
+   * - 15 to 16
+     - -0.000
+     - 0.054
+     - -0.125
 
 Results
 -------
@@ -540,14 +587,10 @@ and 3.6 dB below them at typical and at fast and hot, although every model
 code lies within 1 LSB of the transistors' at all three corners. Without noise
 the offset estimate is a single DAC word, and the model places the offset
 frame's magnitude within 0.15 of the next word at those two corners, so its
-whole record sits up to a quarter LSB off the transistors' (tone runs of this
-version at each corner). The swap comparator's last strobe leaves 0.1006 LSB
-of sampled excess at slow and cold, just over the 0.1 LSB that its row
-allows, and below 0.052 LSB at the other corners (kick deck, clean-clone CI
-run of d7ca7b2). In power-down the IP draws 9.5 to 23.6 uA with the clock
-running, against the 1 uA of its own row, mostly in the logic's clock input
-and, at fast and hot, in the followers' sinks and the logic's leakage (see
-Power-down). The static
+whole record sits up to a quarter LSB off the transistors' (tone runs of an
+earlier version at each corner). In power-down the IP draws 5.8 uA at fast
+and hot, against the 1 uA of its own row, 4.85 uA of it in the logic, whose
+cells leak 4.07 uA there (see Power-down). The static
 sweep at slow and cold converted 62 of its 64 levels, all within 0.64 LSB of a
 sine fit; two of its chunks stopped with the timestep too small. The main comparator's offset moves with its common mode by up to
 0.39 mV (worst of 30 samples at slow and cold), more than the quarter LSB the

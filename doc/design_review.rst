@@ -310,8 +310,11 @@ switches open. The second review read the converter with both in place.
        an AC run of the extracted followers). The offset bench strobes and
        resets the swap comparator at the converter's times. The logic's power
        netlist keeps the offset logic and its clock gates and carries the
-       routed block's clock buffers and clock wire.
+       routed block's clock buffers and clock wire. The comparator bench drives
+       the swap switches into the followers themselves, and the CDAC bench
+       loads its top plates with the main comparator, strobed as in the
+       converter.
      - The dc and tone benches' logs (no transient operating point), rows
-       ``settling``, ``offset_sigma`` and ``power``, and the fs_swap
-       configuration's rows. The comparator and CDAC benches' stand-ins are
-       still in ``signoff/pending``.
+       ``settling``, ``offset_sigma`` and ``power``, the fs_swap
+       configuration's rows, and the comparator and CDAC benches at slow and
+       cold (the comparator and swap switch figures).

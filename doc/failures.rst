@@ -264,6 +264,24 @@ Swap comparator isolated before its strobe (third attempt at the kick)
    kept; fs_swapiso opens its switches 3 ns into the strobe as before, and
    the row stays open at 0.1008 LSB after three attempts.
 
+The kick's path through the sinks' bias line (fourth attempt at the kick)
+   Holding both bias lines on an ideal 1 nF (a diagnostic run on a short copy
+   of the kick deck, frames 7 and 8 only) left -0.041 mV at 0.78 V at slow
+   and cold, against -0.136 mV with the 0.6 pF MIM on each line, so most of
+   what reached the magnitude came through IBN and IBP. Three remedies were
+   tried in fs_iref. 2.4 pF on both lines brought slow and cold from 0.1006
+   to 0.0687 LSB but raised typical from 0.050 to 0.064 LSB and fast and hot
+   from 0.052 to 0.060 LSB, and slowed the start-up at slow and cold from
+   0.45 to 1.03 us. The IBP capacitor alone made typical worse (-0.118 mV at
+   0.1 V against -0.087 mV), because IBP's kick partly cancelled the front
+   end's own overshoot there, while IBN's alone made it better. 100 kOhm of
+   poly between each diode and its line gave -0.110 mV on the short deck,
+   weaker than the capacitors. IBN now carries 4.8 pF (3200 um2) and IBP
+   keeps 0.6 pF. The kick on IBN falls from -2.54 to -0.80 mV, and the row
+   reads 0.037, 0.050 and 0.069 LSB at slow and cold, typical, and fast and
+   hot (kick bench on transistors, extracted followers and swap switches).
+   Fast and hot rose from 0.062 LSB, and the start-up stays within 0.47 us.
+
 Tone bench over its CPU budget
    A chunk of eight samples after eight offset frames took 15.6 to 18.1
    minutes of CPU at slow and cold with ``reltol=3e-4``, 137 core-minutes for
@@ -367,14 +385,46 @@ Follower sinks that leak in power-down at fast and hot
    within 1% in the wake bench (5.06 us). It was not kept. The row stays unmet
    in ``signoff/pending``.
 
+Follower gates pulled to the rails in power-down
+   A breakdown of the core's 7.19 uA at fast and hot (hand runs of the pd
+   deck with a 0 V meter on each block, extracted followers) put 6.43 uA in
+   the followers (0.55 uA in each of the eight main NMOS sinks and 0.445 uA
+   in each of the four replica sinks) and about 0.76 uA in everything else.
+   Three changes in private copies of fs_swap were tried. GN pulled to VSS
+   left 3.66 uA, because FN then settles only 18 mV above VSS and the
+   follower still passes 0.11 uA with 1.3 V across it. GN and CMS both pulled
+   to VSS, which turns the replicas off too, left 2.47 uA, and each input then
+   feeds about 2.1 uA into fs_cmsense. GP pulled to VDD as well saved
+   nothing, because GP then leaks into the inputs through the routing
+   switches. None was kept. A PMOS header on the NMOS followers' drains and
+   an NMOS footer on the PMOS followers' drains, both off in power-down,
+   reached 0.96 uA in the same hand runs.
+
+Follower drain switches that slowed the swap flip
+   The header and footer on the followers' drains are now in fs_followers,
+   opened by PD, and the core draws 0.019, 0.002 and 0.94 uA in power-down
+   at typical, slow and cold, and fast and hot (pd bench, extracted layout).
+   At 20u/0.13u for the header and 10u/0.13u for the footer (drops of 7 and
+   4 mV at slow and cold) they took the settle bench's flip error from 0.052
+   to 0.106 LSB on the extraction. Decoupling their nets did not help, since
+   the error follows the switches' resistance. At L = 0.26 um the PMOS leaks
+   a third as much per W/L, so the header is now 80u/0.26u and the footer
+   20u/0.13u (3 and 2 mV), with the same leakage, and the settle row reads
+   0.078 LSB at slow and cold. Of the rise from 0.023 LSB, about half comes
+   from the IBN capacitor and the swap drivers and half from the switches
+   (settle runs with and without them on the same tree). The followers' cell
+   grew from 5680 to 8690 um2, because each switch has a row of its own.
+
 A planted power-down fault that signoff could not credit
    The planted fault that draws the IBP clamp as an NMOS to VSS turns every
    PMOS follower source fully on in power-down (5502 uA against 0.19 uA at
    tt). It was aimed at ``pd_current_core``, which already fails at fast and
    hot without it, so the faults check of the clean-clone CI run of d7ca7b2
-   failed with "fails without the fault too". Not fixed in the circuit: the
-   fault stands in ``signoff/pending`` until the core's power-down current is
-   met.
+   failed with "fails without the fault too". With the switches on the
+   followers' drains the row is met at every corner, and the fault still
+   reads 473 uA at tt (pd bench on a patched copy of this version), now
+   through the IBP diode and the misdrawn clamp, because the footer blocks
+   the PMOS followers' path.
 
 Slow restart after power-down
    The start-up's charging device (2u/0.5u) lifted START at about 70 nA once
@@ -405,6 +455,18 @@ The clock tree toggled delay buffers in power-down
    covering the skew (setup 4.31 ns, hold 0.099 ns, flow run of this
    version). The logic still misses the power-down row, as ``signoff/pending``
    records.
+
+The clock pin still toggled the synchronizer in power-down
+   With the tree rebuilt, the 10.6 uA that was left came from the edges that
+   still reached the reset and power-down synchronizer, the core clock gate
+   and the three root buffers. A second latch clock gate now sits on the
+   clock pin itself, enabled while PD is low or the synchronizer still shows
+   the core awake, so it closes once the core has taken its last edge and
+   opens again when PD falls. The logic then draws 0.80 uA at the typical
+   corner, 0.67 uA at slow and cold and 4.85 uA at fast and hot with the
+   clock running at the pin (pd bench, this version's logic with the routed
+   tree of its own flow run), where 4.07 uA of the last figure is the cells'
+   leakage. The logic testbench finds no failure with PD at random phases.
 
 Power-down that could reach the logic near a clock edge
    Taken straight into the core's registers, a PD edge near the end of cycle
@@ -545,6 +607,18 @@ Slower swap flips with the followers' real gate load
    3.81 ns before (swap_ron bench). The settle row still holds (0.014 LSB at
    slow and cold, with the late flip), so no fix was needed.
 
+Stronger gate drivers that did not shorten a swap flip
+   On the extracted swap switches the SWP to gate delay at slow and cold was
+   1.025 ns against its 1 ns budget. A last driver stage of twice the width
+   saved 2 ps, and a first stage of twice the width cost 48 ps, because most
+   of the delay was in the request NORs: crs fell 0.21 ns after swapb through
+   its 0.3u pull-down, and that slow edge cost the next inverter another
+   0.18 ns. The SWP and swapb pull-downs are now 0.6u and SWP's inverter is
+   twice the minimum, which gives 0.613, 0.848 and 0.433 ns at typical, slow
+   and cold, and fast and hot (swap_ron bench, extracted layout, followers
+   as load). The settle row moves from 0.014 to 0.023 LSB at slow and cold,
+   and the kick's excess does not move.
+
 The offset bench's mean moved with the converter's timing
    With the last swap strobe held through cycle 8 and reset at the start of
    cycle 9, as in the converter, the mean residual offset moved from -1.85 to
@@ -576,6 +650,22 @@ CI over 30 minutes
    runs still fill two rounds of the eight cores, so CI stays over its aim and
    the item stands in ``signoff/pending``.
 
+
+Timestep too small while the main latch regenerates
+   The dc deck with two offset frames and the truncation tolerance at 7
+   stops at the typical corner at 3.866 us every time, 1.2 ns into a main
+   comparator strobe, after Gear steps of up to 308 ps through the
+   integration phase (hand runs, one thread, this version's cells before
+   the power-down switches). CMP stays below 8 mV in that decision, so no
+   bridge event is involved. The stop is the same with the default sparse
+   solver, with 100 iterations a step and with XSPICE's input limiting off.
+   The trapezoidal method runs through with a 7.16 LSB code error, and
+   first-order Gear crashes ngspice. The main comparator alone, with its
+   inputs replayed from the stopping run, runs through 200 strobes, so the
+   stop needs something outside it, and its cause is still open. At slow and
+   cold and at fast and hot the same deck ran through 2.2 times faster, but
+   moved codes by up to 3 LSB (code error 1.87 and 1.57 LSB against 0.94 and
+   0.55 LSB with the deck as it is), so neither setting is used.
 
 Looser charge, truncation and voltage tolerances
    Profiling a 2 us run at the typical corner showed 87% of its CPU in device
@@ -619,6 +709,13 @@ Where a converter run spends its time points
      the logic's edges by up to 0.7 ns, because the bridge reads the clock only
      at time points.
    - A Gear order above 2 left the time points unchanged.
+   - The trapezoidal method in place of Gear (the whole dc deck at the
+     typical corner, by hand, side by side with the same deck on Gear) took
+     1128 s of CPU against 1418 s, 20% less, but moved two codes by 1 LSB
+     (-0.04 V from -22 to -21 and -0.80 V from -433 to -432), so the code
+     error went from 0.38 to 0.64 LSB and the full-scale error from 0.13 to
+     0.85 LSB. Neither run is known to be the right one, so the decks stay
+     on Gear.
 
 Settling and power benches on KLU
    The settle and power benches ran on ngspice's default sparse solver. On KLU

@@ -48,7 +48,7 @@ def clock_trees(instances, caps):
         sinks = 0
         children = []
         for load_cell, load_name, load_pins in loads.get(net, []):
-            if load_name.startswith(BUFFER_PREFIXES):
+            if load_name.lstrip("\\").startswith(BUFFER_PREFIXES):
                 outputs = [n for p, n in load_pins.items() if p in OUTPUT_PINS]
                 children.append((load_cell, outputs[0] if outputs else None))
             else:

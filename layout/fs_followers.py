@@ -78,6 +78,11 @@ ISO_GAP = 2 * RING + 2 * ISO_MARGIN
 ISO_TOP = 1.0
 ISO_ROW_GAP = 3.6
 
+# A small device beside a row's units shares its tap and well. Its gate comes
+# out on a poly bar to the left, since Metal1 can't pass between its two strips.
+SIDE_GAP = 1.5
+SIDE_POLY_RISE = 0.4
+
 tracks = []
 
 
@@ -87,13 +92,16 @@ def track(net, y, x1, x2):
 
 
 def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
-            sd_nets, gate_nets, islands=False, sources_to_tap=False, isolated=False):
+            sd_nets, gate_nets, islands=False, sources_to_tap=False, isolated=False,
+            side=None, span=0.0):
     """Draws one interleaved row of unit devices with its tap and tracks, and
     returns the Activ bottom of the next row.
 
     pattern holds one letter a unit (M main, R replica, D dummy), and roles maps
     M and R to (gate, drain, source) nets. An isolated row puts each island of
-    NMOS units in an isolbox whose ring goes to the row's VDD track.
+    NMOS units in an isolbox whose ring goes to the row's VDD track. side is
+    one single-finger device (width, length, (gate, drain, source)) right of the
+    units, with its source on the tap, and span the least half width of the tracks.
     """
     finger_width = width / fingers
     unit = pcell(device, w="%gu" % width, l="%gu" % length, ng=fingers)
@@ -141,6 +149,19 @@ def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
             x += extent(cell)
         group_spans.append((start, x))
     left, right = -total / 2, total / 2
+
+    if side:
+        side_width, side_length, side_roles = side
+        side_cell = pcell(device, w="%gu" % side_width, l="%gu" % side_length, ng=1)
+        side_x = x + SIDE_GAP
+        place(side_cell, side_x, y)
+        side_strips = [side_x + (first + last) / 2 for first, last in spans(side_cell, METAL1)]
+        side_poly = [(side_x + first, side_x + last) for first, last in spans(side_cell, GATPOLY)]
+        if len(side_strips) != 2 or len(side_poly) != 1:
+            raise RuntimeError("unexpected %s PCell beside the row" % device)
+        group_spans[-1] = (group_spans[-1][0], side_x + extent(side_cell))
+        right = max(right, side_x + extent(side_cell) + 0.5)
+    left, right = min(left, -span), max(right, span)
 
     # taps under the row, one per n-well island
     tap_y = y - TAP_GAP - TAP_HEIGHT
@@ -200,6 +221,25 @@ def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
         if letter == "D":
             rect(METAL1, strips[0] - 0.12, tap_y + 0.5, strips[-1] + 0.12, top_y + 0.46)
 
+    # side device: source down to the tap, drain up to its track, gate out to the left
+    if side:
+        side_top = y + side_width
+        source_strip, drain_strip = side_strips
+        rect(METAL1, source_strip - 0.12, tap_y + 0.5, source_strip + 0.12, side_top)
+        poly_left, poly_right = side_poly[0]
+        bar_bottom = side_top + SIDE_POLY_RISE
+        contact_x = side_x - 0.35
+        rect(GATPOLY, poly_left, side_top, poly_right, bar_bottom + 0.3)
+        rect(GATPOLY, contact_x - 0.25, bar_bottom, poly_right, bar_bottom + 0.3)
+        square(CONT, contact_x, bar_bottom + 0.15, 0.16)
+        gate, drain, source = side_roles
+        gate_y = top_y + GATE_TRACK_FIRST + gate_nets.index(gate) * GATE_TRACK_PITCH
+        drain_y = y + TRACK_FIRST + sd_nets.index(drain) * TRACK_PITCH
+        rect(METAL1, contact_x - 0.13, bar_bottom, contact_x + 0.13, gate_y + 0.2)
+        square(VIA1, contact_x, gate_y, 0.19)
+        rect(METAL1, drain_strip - 0.12, y, drain_strip + 0.12, drain_y + 0.2)
+        square(VIA1, drain_strip, drain_y, 0.19)
+
     # source and drain tracks, across the rings too
     if isolated:
         left, right = left - ISO_MARGIN - RING, right + ISO_MARGIN + RING
@@ -237,31 +277,44 @@ def mos_row(y, device, width, length, fingers, pattern, roles, dummy_net,
 # MMRMMRRMMRMM, with one dummy at each end.
 PATTERN = "DMMRMMRRMMRMMD"
 
+# Power-down switches, the footer with the inverter's NMOS at the bottom and
+# the header with its PMOS at the top
+SWITCH_SPAN = 8.0
 y = 0.0
+y = mos_row(y, "nmos", 20, 0.13, 4, "M", {"M": ("pdb", "dp", "VSS")}, "VSS",
+            ["dp", "VSS", "pdb"], ["pdb", "PD"], sources_to_tap=True,
+            side=(0.3, 0.13, ("PD", "pdb", "VSS")), span=SWITCH_SPAN)
 y = mos_row(y, "nmos", 40, 1, 8, PATTERN,
             {"M": ("IBN", "FN", "VSS"), "R": ("IBN", "RN", "VSS")}, "VSS",
             ["FN", "RN", "VSS"], ["IBN"], sources_to_tap=True)
 
 # Each NMOS follower island sits in its own isolated p-well with the body on
 # its source, as the PMOS islands do, and the end dummies join the main wells.
+# The drains are on dn, so the rings take a VDD track of their own.
 y = mos_row(y, "nmos", 24, 0.2, 6, PATTERN,
-            {"M": ("GN", "VDD", "FN"), "R": ("VCM", "VDD", "RN")}, "FN",
-            ["VDD", "FN", "RN"], ["GN", "VCM"], islands=True, sources_to_tap=True, isolated=True)
+            {"M": ("GN", "dn", "FN"), "R": ("VCM", "dn", "RN")}, "FN",
+            ["dn", "FN", "RN", "VDD"], ["GN", "VCM"], islands=True, sources_to_tap=True, isolated=True)
 
 # Each PMOS follower island has its n-well on its own source, so main and
 # replica sit in separate wells and the end dummies join the main wells.
 y = mos_row(y, "pmos", 40, 0.13, 8, PATTERN,
-            {"M": ("GP", "VSS", "FP"), "R": ("VCM", "VSS", "RP")}, "FP",
-            ["VSS", "FP", "RP"], ["GP", "VCM"], islands=True, sources_to_tap=True)
-mos_row(y, "pmos", 60, 0.5, 12, PATTERN,
-        {"M": ("IBP", "FP", "VDD"), "R": ("IBP", "RP", "VDD")}, "VDD",
-        ["FP", "RP", "VDD"], ["IBP"], sources_to_tap=True)
+            {"M": ("GP", "dp", "FP"), "R": ("VCM", "dp", "RP")}, "FP",
+            ["dp", "FP", "RP"], ["GP", "VCM"], islands=True, sources_to_tap=True)
+y = mos_row(y, "pmos", 60, 0.5, 12, PATTERN,
+            {"M": ("IBP", "FP", "VDD"), "R": ("IBP", "RP", "VDD")}, "VDD",
+            ["FP", "RP", "VDD"], ["IBP"], sources_to_tap=True)
+mos_row(y, "pmos", 80, 0.26, 16, "M", {"M": ("PD", "dn", "VDD")}, "VDD",
+        ["dn", "VDD", "pdb"], ["PD"], sources_to_tap=True,
+        side=(0.6, 0.26, ("PD", "pdb", "VDD")), span=SWITCH_SPAN)
 
-# Metal3 trunks join each net's tracks across the rows and carry the port labels
-PORTS = ["GN", "GP", "VCM", "FN", "FP", "RN", "RP", "IBN", "IBP", "VDD", "VSS"]
+# Metal3 trunks join each net's tracks across the rows, and those of the ports
+# carry their labels
+PORTS = ["GN", "GP", "VCM", "FN", "FP", "RN", "RP", "IBN", "IBP", "PD", "VDD", "VSS"]
+INNER = ["dn", "dp", "pdb"]
 TRUNK_PITCH = 1.0
-for number, net in enumerate(PORTS):
-    x = (number - (len(PORTS) - 1) / 2) * TRUNK_PITCH
+TRUNKS = PORTS + INNER
+for number, net in enumerate(TRUNKS):
+    x = (number - (len(TRUNKS) - 1) / 2) * TRUNK_PITCH
     levels = [track_y for name, track_y in tracks if name == net]
     if not levels:
         raise RuntimeError("net " + net + " has no track")
@@ -269,6 +322,8 @@ for number, net in enumerate(PORTS):
     rect(METAL3, x - 0.2, bottom, x + 0.2, upper)
     for level in levels:
         square(VIA2, x, level, 0.19)
+    if net in INNER:
+        continue
     rect(METAL3_PIN, x - 0.2, bottom, x + 0.2, upper)
     top.shapes(layout.layer(*METAL3_PIN)).insert(pya.DText(net, pya.DTrans(x, (bottom + upper) / 2)))
 

@@ -61,10 +61,10 @@ RAILS = {"VSS", "VDD"}
 STACKED = {"hold1", "hold2", "str1", "str2", "crs1", "crs2", "tie1", "tie2"}
 
 
-def nor3(out, inputs, node):
+def nor3(out, inputs, node, first_width=0.3):
     first, second, third = inputs
     return [
-        (("n", 0.3, 1, ["VSS", out], first, 0.59), ("p", 1.8, 1, ["VDD", node + "1"], first, 0.59)),
+        (("n", first_width, 1, ["VSS", out], first, 0.59), ("p", 1.8, 1, ["VDD", node + "1"], first, 0.59)),
         (("n", 0.3, 1, ["VSS", out], second, 0.59), ("p", 1.8, 1, [node + "1", node + "2"], second, 0.59)),
         (("n", 0.3, 1, ["VSS", out], third, 0.59), ("p", 1.8, 1, [node + "2", out], third, 0.59)),
     ]
@@ -83,14 +83,14 @@ def switch(inp, out, gate, gateb, mirrored):
 # logic, then the routing gates mirrored about the array's centre
 LOGIC = (
     inverter("shortb", "SHORT", 0.3, 0.6)
-    + inverter("swapb", "SWP", 0.3, 0.6)
+    + inverter("swapb", "SWP", 0.6, 1.2)
     + [
         (("n", 0.9, 1, ["hold", "hold1"], "TRK", 0.59), ("p", 0.6, 1, ["VDD", "hold"], "TRK", 0.59)),
         (("n", 0.9, 1, ["hold1", "hold2"], "shortb", 0.59), ("p", 0.6, 1, ["VDD", "hold"], "shortb", 0.59)),
         (("n", 0.9, 1, ["hold2", "VSS"], "tieb", 0.22), ("p", 0.6, 1, ["hold", "VDD"], "tieb", 0.22)),
     ]
-    + nor3("str", ["SWP", "hold", "cross"], "str")
-    + nor3("crs", ["swapb", "hold", "straight"], "crs")
+    + nor3("str", ["SWP", "hold", "cross"], "str", 0.6)
+    + nor3("crs", ["swapb", "hold", "straight"], "crs", 0.6)
     + nor3("tier", ["shortb", "straight", "cross"], "tie")
     + inverter("straightb", "str", 1.2, 2.4)
     + [(("n", 2, 1, ["VSS", "straight"], "straightb", 0.66), ("p", 4, 2, ["VDD", "straight", "VDD"], "straightb", 0.66))]

@@ -4,7 +4,8 @@
 // comparator. Offset frames with the follower gates tied to VCM are averaged after
 // reset and on CAL, and every later magnitude has that offset removed before the
 // sign is applied and the result is rounded once to the 10-bit output. Reset and
-// power-down stop the whole core behind one clock gate, and inside it only the
+// power-down stop the whole core behind one clock gate, power-down also stops the
+// clock at the pin behind a second, and inside the core only the
 // cycle counter, the phase and strobe registers, DVALID and the CAL synchronizer
 // see every edge, while the others sit behind gates that open only in the cycles
 // where they can change.
@@ -75,13 +76,25 @@ module fs_sar #(
   localparam mode_t FirstMode = DISCARD_FRAMES > 0 ? Discard : FirstOffset ? Offset : Normal;
   localparam int FirstFrames = DISCARD_FRAMES > 0 ? DISCARD_FRAMES - 1 : FirstOffset ? OFFSET_FRAMES - 1 : 0;
 
-  // Reset and power-down synchronizer, on the clock pin. RST_N clears it at
-  // once, and both releases pass two flip-flops. PD enters through the same two,
-  // so the core never sees the pin change near one of its edges. The pin itself
-  // only masks the analog controls below.
+  // Reset and power-down synchronizer. RST_N clears it at once, and both
+  // releases pass two flip-flops. PD enters through the same two, so the core
+  // never sees the pin change near one of its edges. The pin itself only masks
+  // the analog controls below.
   logic awake_meta, awake;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Root clock gate. Once AWAKE has fallen with PD still high, the gate stops
+  // the clock pin's edges at its latch, so in power-down no flip-flop or clock
+  // buffer toggles. PD's fall opens it asynchronously, and a short first pulse
+  // can only reach the synchronizer, whose second stage holds a stable input.
+  logic root_clk;
+
+  fs_clock_gate root_gate (
+      .clk(clk),
+      .enable(!pd || awake),
+      .gated_clk(root_clk)
+  );
+
+  always_ff @(posedge root_clk or negedge rst_n) begin
     if (!rst_n) begin
       awake_meta <= 1'b0;
       awake <= 1'b0;
@@ -102,7 +115,7 @@ module fs_sar #(
   assign running = awake && awake_meta;
 
   fs_clock_gate core_gate (
-      .clk(clk),
+      .clk(root_clk),
       .enable(awake),
       .gated_clk(core_clk)
   );

@@ -87,3 +87,16 @@ def test_unknown_clock_net_fails(tmp_path):
 def test_garbled_table_fails(tmp_path):
     with pytest.raises(SystemExit):
         convert(tmp_path, write_table(tmp_path, ["core_clk - - 0"]))
+
+
+def test_escaped_buffer_name_is_a_buffer():
+    netlist = """module fs_sar (clk);
+ sg13g2_lgcp_1 \\root_gate.gate  (.GATE(enable), .CLK(clk), .GCLK(\\core_gate.clk ));
+ sg13g2_buf_4 \\clkbuf_0_core_gate.clk  (.X(\\clknet_0_core_gate.clk ), .A(\\core_gate.clk ));
+ sg13g2_dfrbpq_1 flop_a (.D(d), .Q(q), .CLK(\\clknet_0_core_gate.clk ));
+ sg13g2_dfrbpq_1 flop_b (.D(d), .Q(r), .CLK(\\clknet_0_core_gate.clk ));
+endmodule
+"""
+    found = {row[0]: row for row in clock_tree.clock_trees(clock_tree.parse_netlist(netlist), {})}
+    assert found["core_gate.clk"][2:4] == ("-", 0)
+    assert found["core_gate.clk.0"][1:4] == ("core_gate.clk", "sg13g2_buf_4", 2)

@@ -186,15 +186,11 @@ ff_hot, so at tt and ff_hot it sits at the row's limit with no margin.
 The step near magnitude 256 at the typical corner (design review, DR13) was
 the swap comparator's kick at its last strobe, held high past the sampling
 edge. The swap comparator's gates now leave the inputs through series switches
-(`cells/fs_swapiso.spice`) about 3 ns into each strobe, and the kick deck puts
-what was left at 0.078 LSB at slow and cold and below 0.05 LSB at the other
-corners. Since the CDAC's fixed caps were cut for the new follower gain, it
-reads 0.1008 LSB at 0.78 V at slow and cold, just over row `swap_kick`
-(`signoff/pending`). What is left reaches the magnitude through IBN and the
-replica followers, which are still recovering at the sampling edge. Switches
-opened before the strobe took the excess to 0.0009 LSB, but the swap
-comparator, its gates floating, then found no trip point at 0.6 V of common
-mode at slow and cold, so that version was not kept (doc/failures.rst).
+(`cells/fs_swapiso.spice`) about 3 ns into each strobe. What was left reached
+the magnitude through IBN, because the main and replica followers answer a
+step on that bias line differently, and it read 0.1006 LSB at slow and cold.
+IBN now carries 4.8 pF, which brings the kick bench's excess to 0.037, 0.050
+and 0.069 LSB at slow and cold, typical, and fast and hot (doc/failures.rst).
 
 The static sweep (`make sweep`: the tone bench with its tone in bin 3,
 94 kHz) converted 62 of its 64 levels at slow and cold, all within 0.64 LSB
@@ -328,8 +324,9 @@ eight offset frames, so the first DVALID comes about 8.5 us after RST_N rises,
 at the end of the seventeenth frame. CAL, seen at the edge that ends cycle 28
 of a frame, repeats the offset frames (without the discarded ones) from the
 frame after. Feed VREF through at most 100 Ohm with at least 200 pF at the pin
-(or 1 kOhm with 1 nF), as the dc bench does, and stop the clock while PD is
-high (the datasheet's Reference and Power-down sections). A CAL during the discarded frames or an
+(or 1 kOhm with 1 nF), as the dc bench does (the datasheet's Reference
+section). The clock may keep running while PD is high, because the logic
+stops it at its own pin (the datasheet's Power-down section). A CAL during the discarded frames or an
 offset frame other than the last is taken by the run under way. The driver should hold its output common
 mode on VCM. The code-error row holds for an input common mode within 20 mV of
 0.6 V at the typical corner (table above), and the headroom row leaves about
