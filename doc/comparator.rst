@@ -187,11 +187,22 @@ comparator --corner ss_cold --samples 0`` and the same for ``cdac``).
      -
 
 With the real load the swap comparator trips 0.5 to 1.4 mV off zero without
-mismatch. The stand-in runs did not list this figure, and its cause was not
-run down. It adds to a mismatch sigma of 2.05 / 2.91 mV (run B, with the
-stand-ins), and the 3.5 mV budget is for the sigma alone, so the 30-sample
-run with the real load is still to be made. The CDAC figures are the first
-from this bench with the real comparator, so there is no stand-in column.
+mismatch. The stand-in runs did not list this figure. The 30-sample run at
+slow and cold with the real load (``signoff sim signoff/fagus_swap.toml
+comparator --corner ss_cold --samples 30 -j 1``, on the tree before the
+followers' power-down switches) was stopped by its own time-out after 22
+samples, and of the 20 that finished every figure, the swap trip points at
+0.6 V spread with a sigma of 8.8 mV (three samples beyond the bisection's
++/-15 mV range), and at 1.0 V with 3.2 mV, against 2.05 and 2.91 mV with the
+stand-ins (run B) and a 3.5 mV budget. The main comparator's offsets in the
+same samples did not move (sigma 1.33 to 1.44 mV), and the swap decision took
+2.59 ns on average. The cause of the swap spread has not been found. Each
+trial of the search starts from the operating point with the followers and
+fs_iref in the bench, so a bias transient in the first nanoseconds is one
+candidate. The dc bench's mismatch samples, whose late sign-change frame
+needs the swap decision, meet the code-error row. The item stands in
+``signoff/pending``. The CDAC figures are the first from this bench with the
+real comparator, so there is no stand-in column.
 
 Common mode down to 0.48 V
 --------------------------

@@ -407,15 +407,10 @@ Results
 -------
 
 Every figure below comes from one clean-clone run of ``.ci/run`` on commit
-2062ab5 (2026-12-23, ``SIGNOFF PASS`` for all three configurations), on the
-circuit before the NMOS followers moved into isolated p-wells, the swap
-comparator got its input switches and the CDAC's fixed caps were cut. The
-figures of this version's runs are in the README, and this table is to be
-replaced from its first complete CI run. The
-follower pair and the swap switches come from their extraction in every
-converter bench, and the other blocks from their schematics with estimated
-wire loads. Model figures come from the model bench, whose block parameters
-are simulated at the same corner.
+90edb90 (2026-12-25). The follower pair and the swap switches come from their
+extraction in every converter bench, and the other blocks from their
+schematics with estimated wire loads. Model figures come from the model bench,
+whose block parameters are simulated at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -426,77 +421,89 @@ are simulated at the same corner.
      - ss_cold
      - ff_hot
      - Source
-   * - Code error, eight DC inputs and the late sign change, nominal
+   * - Code error, eight DC inputs, late sign change and common-mode step, nominal
      - 2 LSB
-     - 0.80
+     - 0.38
      -
      -
      - transistors, dc bench
    * - The same, worst of three mismatch samples
      - 4 LSB
-     - 0.85
-     - 1.59
-     - 0.64
+     - 0.43
+     - 0.83
+     - 0.68
      - transistors, dc bench
    * - Codes at +/-0.80 V against the fitted gain, worst of three samples
      - 4 LSB
-     - 1.74
-     - 0.74
-     - 0.45
+     - 1.31
+     - 0.67
+     - 1.14
      - transistors, dc bench
    * - Residual pair offset, sigma of 30 samples
      - 5 mV (stretch 2.5)
-     - 1.83 mV
+     - 1.50 mV
      -
      -
      - transistors, offset bench
    * - Follower settling in the 125 ns track window
      - 0.5 LSB
-     - 0.033
-     - 0.248
-     - 0.018
+     - 0.030
+     - 0.078
+     - 0.044
      - transistors, settle bench
    * - Follower VGS + VDSAT at zero input
      - 0.54 V
      -
-     - 0.517 V
+     - 0.518 V
      -
      - transistors, headroom bench
    * - Reference start-up and restart after supply dips
      - 2 us
-     - 0.81
-     - 0.99
-     - 0.64
+     - 0.43
+     - 0.48
+     - 0.23
      - transistors, startup and dip benches (worst of both)
+   * - Swap kick's sampled excess
+     - 0.1 LSB
+     - 0.047
+     - 0.041
+     - 0.065
+     - transistors, kick deck in the model bench
    * - SNDR, -1 dBFS at 999.5 kHz
      - 50 dB (stretch 54)
-     - 56.6 dB
-     - 55.8 dB
-     - 57.1 dB
+     - 56.9 dB
+     - 53.6 dB
+     - 57.3 dB
      - model
    * - SFDR, same tone
      - 56 dB
-     - 62.0 dB
-     - 60.6 dB
-     - 68.8 dB
+     - 64.6 dB
+     - 58.6 dB
+     - 67.2 dB
      - model
    * - Model against transistors, eight DC inputs
      - 1 LSB
+     - 1
      - 0
      - 1
-     - 1
      - model and dc run of the same bench
+   * - Model SNDR against transistors, 64-sample tone
+     - 1 dB
+     -
+     - 3.04 dB (missed)
+     -
+     - tone bench
    * - INL, DNL (static sweep, best-fit line)
      -
-     - 0.89, 0.25 LSB
-     - 0.45, 0.56 LSB
-     - 0.27, 0.45 LSB
+     - 0.42, 0.81 LSB
+     - 0.23, 0.44 LSB
+     - 0.55, 0.75 LSB
      - model
    * - Gain error against 1.85 mV a code
      - reported
-     - -0.73%
-     - -0.21%
-     - -1.68%
+     - -0.10%
+     - +0.43%
+     - -0.63%
      - model
    * - Main comparator input noise (.noise estimate)
      -
@@ -504,9 +511,9 @@ are simulated at the same corner.
      - 87 uV
      - 134 uV
      - transistors, model bench
-   * - Total power, 2 MS/s, near-Nyquist tone
+   * - Total power, 2 MS/s, normal frames
      - 400 uW
-     - 305.4 uW
+     - 364.7 uW
      -
      -
      - transistors, power bench
@@ -515,18 +522,19 @@ The model's block parameters are nominal, so its SNDR is that of a die
 without mismatch. The comparator noise is a ``.noise`` estimate over the input
 pair's integration window, because ngspice has no periodic noise analysis.
 The logic meets its own rows in the same run: no testbench failure, no output
-unknown after reset, and on the routed block 4.57 ns of setup slack and
-0.10 ns of hold slack at the worst of the slow and fast corners with a 5%
-derate, with no routing violation.
+unknown after reset, and on the routed block 4.00 ns of setup slack and
+0.098 ns of hold slack at the worst of the slow and fast corners with a 5%
+derate, with no routing violation. The power-down rows are in the Power-down
+section.
 
 Power
 -----
 
 Power at the typical corner comes from the power bench of the clean-clone CI
-run of d7ca7b2, whose logic netlist carries the routed block's clock tree. The
-converter runs over seven normal frames with a near-Nyquist -1 dBFS tone, and
-the clock-gated logic's standard cells run one normal frame on their own
-supply.
+run of 90edb90, whose logic netlist carries the routed block's clock tree and
+the clock gate on the clock pin. The converter runs over seven normal frames
+with a near-Nyquist -1 dBFS tone, and the clock-gated logic's standard cells
+run one normal frame on their own supply.
 
 .. list-table::
    :header-rows: 1
@@ -534,7 +542,7 @@ supply.
    * - Block
      - Power (uW)
    * - Main followers
-     - 145.7
+     - 145.6
    * - Replica followers
      - 64.1
    * - Reference, mirrors and dividers
@@ -546,9 +554,9 @@ supply.
    * - Not assigned to a branch
      - -1.4
    * - Logic, clock-gated standard cells with the routed clock tree
-     - 106.4
+     - 108.5
    * - Total
-     - 362.7
+     - 364.7
 
 Plots
 -----
@@ -581,10 +589,11 @@ layout scripts.
 Known limits
 ------------
 
-On the tone bench's 64 noiseless samples the model's SNDR is 0.98 dB above the
-transistors' at slow and cold, within the 1 dB that its row allows, and 5.0
-and 3.6 dB below them at typical and at fast and hot, although every model
-code lies within 1 LSB of the transistors' at all three corners. Without noise
+On the tone bench's 64 noiseless samples the model's SNDR is 3.04 dB above the
+transistors' at slow and cold (CI run of 90edb90), against the 1 dB that its
+row allows, and 5.0 and 3.6 dB below them at typical and at fast and hot (an
+earlier version), although every model code lies within 1 LSB of the
+transistors' at all three corners. Without noise
 the offset estimate is a single DAC word, and the model places the offset
 frame's magnitude within 0.15 of the next word at those two corners, so its
 whole record sits up to a quarter LSB off the transistors' (tone runs of an

@@ -227,8 +227,10 @@ switches open. The second review read the converter with both in place.
        0.1008 LSB at 0.78 V at slow and cold, just over the row. Switches of
        half the width (0.1003 LSB) and switches opened before the strobe
        (0.0009 LSB, but the swap comparator then stalled at 0.6 V of common
-       mode with its gates floating) were not kept, and the row stands in
-       ``signoff/pending`` after three attempts.
+       mode with its gates floating) were not kept. What was left came
+       through IBN, which the sinks' drains couple to FN, so IBN now carries
+       4.8 pF, and the excess is 0.037, 0.050 and 0.069 LSB at slow and cold,
+       typical, and fast and hot (kick bench).
      - Row ``swap_kick`` (at most 0.1 LSB, every corner), from the kick deck
        that the model bench runs, with ten levels that are not dc inputs.
    * - DR16

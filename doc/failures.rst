@@ -282,6 +282,21 @@ The kick's path through the sinks' bias line (fourth attempt at the kick)
    hot (kick bench on transistors, extracted followers and swap switches).
    Fast and hot rose from 0.062 LSB, and the start-up stays within 0.47 us.
 
+Tone agreement lost at slow and cold after the kick was cut
+   In the clean-clone CI run of 90edb90 the tone bench at slow and cold gave
+   53.32 / 58.49 dB on transistors and 56.36 / 60.73 dB from the model at the
+   same instants, a 3.04 dB SNDR gap against the row's 1 dB (0.98 dB in the
+   run of d7ca7b2, with 53.67 / 58.41 and 54.65 / 59.65 dB). The model takes
+   the swap kick's excess from the kick deck, and with 4.8 pF on IBN that
+   excess fell from up to 0.17 mV to 0.07 mV, so the model lost most of its
+   kick error, while the transistors' SNDR did not rise. Every model code is
+   still within 1 LSB of the transistors' (rms 0.66 LSB). The earlier
+   agreement at slow and cold therefore leaned on a kick error that offset
+   another one. The gaps at typical and at fast and hot were traced to where
+   the offset frame's magnitude falls against the DAC word, and whether the
+   same holds here was not checked. Not fixed. The row stands in
+   ``signoff/pending``.
+
 Tone bench over its CPU budget
    A chunk of eight samples after eight offset frames took 15.6 to 18.1
    minutes of CPU at slow and cold with ``reltol=3e-4``, 137 core-minutes for

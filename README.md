@@ -45,37 +45,40 @@ schematics with estimated wire loads in `cells/fs_adc.spice`.
 ## Results
 
 The figures below come from this version's fresh-clone CI run (`.ci/run` on
-commit d7ca7b2, with `../shared` beside it and an empty HOME), unless a row
+commit 90edb90, with `../shared` beside it and an empty HOME), unless a row
 names another run. The follower pair and the swap switches come from their
 extraction in every row, and the other blocks from their schematics with
 estimated wire loads. The dc bench feeds VREF through 100 Ohm with 200 pF at
-the pin, the network that the datasheet asks for.
+the pin, the network that the datasheet asks for. In that run every row was
+met except the two in `signoff/pending`: the power-down current at fast and
+hot, and the tone agreement at slow and cold, which was not yet listed there,
+so the spec check ended in FAIL rather than OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Code error, eight DC inputs, late sign change and common-mode step, nominal | 2 LSB | 0.38 | | | dc, CI |
-| The same, three mismatch samples | 4 LSB | 0.43 | 0.77 | 0.64 | dc, CI |
-| Codes at +/-0.80 V against the fitted gain (own row) | 4 LSB | 1.31 | 0.85 | 0.56 | dc, CI |
-| Residual pair offset, sigma of 30 samples | 5 mV (stretch 2.5) | 1.67 mV | | | offset, CI |
+| The same, three mismatch samples | 4 LSB | 0.43 | 0.83 | 0.68 | dc, CI |
+| Codes at +/-0.80 V against the fitted gain (own row) | 4 LSB | 1.31 | 0.67 | 1.14 | dc, CI |
+| Residual pair offset, sigma of 30 samples | 5 mV (stretch 2.5) | 1.50 mV | | | offset, CI |
 | Follower VGS + VDSAT at zero input | 0.54 V | | 0.518 | | headroom, CI |
-| Follower settling | 0.5 LSB | 0.038 | 0.014 | 0.046 | settle, CI |
-| Follower time constant (fs_followers, drawn, biased from fs_iref) | 2.2 ns | 1.51 | 1.71 | 1.30 | follower_tau at a5d444d |
-| Swap kick's sampled excess (own row) | 0.1 LSB | 0.050 | 0.1006 (missed) | 0.052 | kick deck in the model bench, CI |
-| SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54) | 56.75 | 53.45 | 57.28 | model, CI |
-| SFDR, same tone (model) | 56 dB | 63.57 | 58.10 | 66.31 | model, CI |
+| Follower settling | 0.5 LSB | 0.030 | 0.078 | 0.044 | settle, CI |
+| Follower time constant (fs_followers, drawn, biased from fs_iref) | 2.2 ns | 1.51 | 1.72 | 1.30 | follower_tau, fs_followers configuration, CI |
+| Swap kick's sampled excess (own row) | 0.1 LSB | 0.047 | 0.041 | 0.065 | kick deck in the model bench, CI |
+| SNDR, -1 dBFS at 999.5 kHz (model) | 50 dB (stretch 54) | 56.93 | 53.64 | 57.28 | model, CI |
+| SFDR, same tone (model) | 56 dB | 64.61 | 58.64 | 67.20 | model, CI |
 | Model against the transistor dc run | 1 LSB | 1 | 0 | 1 | model, CI |
-| Tone: model SNDR against transistors (own row) | 1 dB | 5.01 (recorded) | 0.98 | 3.56 (recorded) | tone bench, below |
-| Reference start-up, fast and slow ramps | 2 us | 0.44 | 0.45 | 0.23 | startup, CI |
-| Reference restart after supply dips (own row) | 2 us | 0.44 | 0.47 | 0.24 | dip, CI |
-| Reference restart after PD and after a 5 ns PD pulse (own row) | 2 us | 0.49 | 0.62 | 0.38 | pd, CI |
-| Supply and reference current in power-down, core and logic (own row) | 1 uA | 10.76 (missed) | 9.55 (missed) | 23.59 (missed) | pd, CI |
-| The same, converter core alone (own row) | 1 uA | 0.19 | 0.009 | 7.19 (missed) | pd, CI |
+| Tone: model SNDR against transistors (own row) | 1 dB | 5.01 (earlier version) | 3.04 (missed) | 3.56 (earlier version) | tone bench, below |
+| Reference start-up, fast and slow ramps | 2 us | 0.42 | 0.47 | 0.23 | startup, CI |
+| Reference restart after supply dips (own row) | 2 us | 0.43 | 0.48 | 0.23 | dip, CI |
+| Reference restart after PD and after a 5 ns PD pulse (own row) | 2 us | 0.49 | 0.70 | 0.39 | pd, CI |
+| Supply and reference current in power-down, core and logic (own row) | 1 uA | 0.82 | 0.67 | 5.79 (missed) | pd, CI |
+| The same, converter core alone (own row) | 1 uA | 0.019 | 0.002 | 0.94 | pd, CI |
 | PD falling to the first DVALID (own row) | 4.55 us | 4.508 | | | wake, CI |
 | Codes after PD against those before, 0.7 V (own row) | 2 LSB | 0 | | | wake, CI |
 | Reference back within 1% after PD, whole converter (own row) | 2 us | 0.23 | | | wake, CI |
 | Logic testbench failures, outputs unknown after reset | 0 | 0, 0 | | | logic, CI |
-| Total power, 2 MS/s, normal frames | 400 uW | 362.7 | | | power, CI |
-| Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 4.31, 0.099, 0 | | | flow, CI |
+| Total power, 2 MS/s, normal frames | 400 uW | 364.7 | | | power, CI |
+| Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 4.00, 0.098, 0 | | | flow, CI |
 
 The overload bench (`make overload`, not in CI) converted full scale to the
 rails on both signs at slow and cold and at fast and hot: the codes rise to
@@ -87,16 +90,14 @@ cold one after the deck's rail clamp was fixed).
 In this run the ten dc runs, at every corner, reached their operating point by
 gmin stepping, without ngspice's transient fallback.
 
-In this run three of the four planted faults of the converter's configuration
-were caught: a shorted reference resistor (headroom), DOUT written as SWAP
-then nine bits (logic testbench) and 16 unit capacitors missing from the MSB
-(model SFDR at tt from the model's block decks alone). The fourth, the
-power-down clamp on IBP drawn as an NMOS to VSS, turns every PMOS follower
-source fully on in power-down (5502 uA against 0.19 uA at tt, pd bench on a
-patched copy), but its row `pd_current_core` already fails without it at
-fast and hot, so signoff cannot credit the catch and the fault stands in
-`signoff/pending`. The shortened gate stub in the fs_followers layout is
-caught by LVS in that block's own configuration, which passed in this run.
+In this run all four planted faults of the converter's configuration were
+caught: a shorted reference resistor (headroom), DOUT written as SWAP then
+nine bits (logic testbench), 16 unit capacitors missing from the MSB (model
+SFDR at tt from the model's block decks alone), and the power-down clamp on
+IBP drawn as an NMOS to VSS (the core's power-down current, 473 uA against
+0.019 uA at tt on a patched copy). The shortened gate stub in the
+fs_followers layout is caught by LVS in that block's own configuration,
+which passed in this run.
 
 The two drawn blocks' own rows run on their Magic extraction in their own
 configurations, which also pass DRC and LVS.
@@ -120,20 +121,20 @@ Power broke down as follows at the typical corner in this version's CI run
 frames at 2 MS/s with a near-Nyquist -1 dBFS tone and the swap comparator
 strobing, and the clock-gated logic's standard cells run one normal frame on
 their own supply. The logic's netlist keeps the offset logic and its clock
-gates, and carries the routed block's 24 clock buffers and 212 fF of clock
-wire, which roughly doubled its power against the 53.7 uW of the earlier
-netlist without them.
+gates, the clock gate on the clock pin, and the routed block's 24 clock
+buffers and 222 fF of clock wire, which roughly doubled its power against the
+53.7 uW of the earlier netlist without them.
 
 | Block | Power (uW) |
 |---|---|
-| Main followers | 145.7 |
+| Main followers | 145.6 |
 | Replica followers | 64.1 |
 | Reference, mirrors and dividers | 21.3 |
 | Comparators | 19.6 |
 | CDAC and its drivers | 7.0 |
 | Not assigned to a branch | -1.4 |
-| Logic, clock-gated standard cells with the routed clock tree | 106.4 |
-| Total | 362.7 |
+| Logic, clock-gated standard cells with the routed clock tree | 108.5 |
+| Total | 364.7 |
 
 The block currents are the supply-side branch currents of each block, so the
 small rest that no branch measures (drivers and displacement currents) is
@@ -209,10 +210,11 @@ each from its own settled start and two offset frames, with its tone switched
 on after them. The model
 converts the same sampling instants, noiseless, with the same frame history,
 from its block decks run in the same bench, and takes nothing from the chunks
-but the instants. Row `tone_agreement` holds the two SNDR figures within 1 dB
-at slow and cold in CI, and `make tone` runs all three corners.
+but the instants. Row `tone_agreement` asks for the two SNDR figures within
+1 dB at slow and cold in CI, and `make tone` runs all three corners.
 
-The slow and cold row comes from this version's CI run. The typical and
+The slow and cold row comes from this version's CI run (90edb90), with the
+previous version's figures (d7ca7b2) below it. The typical and
 fast and hot rows come from tone benches run by hand on commit 0136434
 (`signoff sim signoff/fagus_swap.toml tone --corner C --samples 0` with
 `TONE_JOBS` set, what `make tone` adds), before the power-down devices and
@@ -223,12 +225,15 @@ noiseless.
 
 | Corner | Transistors SNDR, SFDR (dB) | Model SNDR, SFDR (dB) | SNDR gap | Codes apart, rms and largest (LSB) |
 |---|---|---|---|---|
-| ss_cold | 53.67, 58.41 | 54.65, 59.65 | 0.98 dB | 0.68, 1 |
+| ss_cold | 53.32, 58.49 | 56.36, 60.73 | 3.04 dB (missed) | 0.66, 1 |
+| ss_cold, d7ca7b2 | 53.67, 58.41 | 54.65, 59.65 | 0.98 dB | 0.68, 1 |
 | tt | 58.61, 63.47 | 53.60, 56.07 | 5.01 dB | 0.64, 1 |
 | ff_hot | 60.86, 66.19 | 57.30, 62.34 | 3.56 dB | 0.50, 1 |
 
 Every model code is within 1 LSB of the transistors' at every corner. At slow
-and cold the SNDR figures agree within the row's 1 dB; at typical and at fast
+and cold the SNDR figures agreed within the row's 1 dB until IBN's capacitor
+cut the swap kick, which the model carries from its kick deck, so the model
+now reads 3.04 dB higher there (`signoff/pending`). At typical and at fast
 and hot the model reads lower. Without noise the offset frames all give one
 DAC word, so the offset estimate, and with it every code of the record, moves
 by a quarter LSB with where the offset frame's magnitude falls in its half-LSB
@@ -276,37 +281,37 @@ moves with its common mode by more than the review allows in 8 of 30 samples
 
 ### CPU time
 
-Each bench's time for one run in this version's clean-clone CI run (d7ca7b2),
+Each bench's time for one run in this version's clean-clone CI run (90edb90),
 with all eight cores busy: the run's wall time on its own core, from its
 folder's file times, and where the bench prints it, each deck's CPU time.
 
 | Bench | Runs in CI | Time of one run |
 |---|---|---|
-| dc | 10 | 23 to 28 min |
-| model (dc deck beside the block decks) | 3 | 21 to 22.5 min (dc deck 16.0 to 16.7 min of CPU, block decks 12.3 to 12.8 min) |
-| tone, slow and cold (four chunks and the block decks side by side) | 1 | about 31 min (chunks 20.2 to 21.8 min of CPU each, block decks 13.0 min) |
-| settle | 3 | 15 to 17.6 min |
-| wake | 1 | 15.6 min |
-| power (two decks side by side) | 1 | 19 min (converter 10.8 and logic 15.7 min of CPU) |
-| model_blocks | 1, and once for the planted CDAC fault | 14 min |
-| flow | 1 | 8.5 min (6.5 min of CPU) |
-| pd (two decks side by side) | 3 | 2.5 to 2.8 min (core deck 0.8 to 1.0 min, logic deck 2.1 min of CPU) |
-| offset | 30 | 54 to 62 s |
-| startup, dip, headroom, logic | 8 | under 15 s |
+| dc | 10 | 21 to 28.6 min |
+| model (dc deck beside the block decks) | 3 | 22.9 to 23.4 min (dc deck 17.0 to 17.2 min of CPU, block decks 12.3 to 12.7 min) |
+| tone, slow and cold (four chunks and the block decks side by side) | 1 | 22.9 min (chunks 19.6 to 21.3 min of CPU each, block decks 13.6 min) |
+| settle | 3 | 15.3 to 17.7 min |
+| wake | 1 | 14.9 min |
+| power (two decks side by side) | 1 | 21.9 min (converter 11.2 and logic 17.7 min of CPU) |
+| model_blocks | 1, and once for the planted CDAC fault | 15.1 min |
+| flow | 1 | 12.0 min |
+| pd (two decks side by side) | 3 | 2.3 to 2.5 min (core deck 1.1 min, logic deck 1.7 to 1.8 min of CPU) |
+| offset | 30 | 48 s to 1.2 min |
+| startup, dip, headroom, logic | 8 | under 20 s |
 
-The whole `.ci/run` took 86 minutes on 8 cores (5145 s): 74.5 minutes for the
-spec check, 10 minutes for the faults, and the rest for the build, the
-measurement tests and the two drawn blocks' configurations. That is far over
-the 30-minute aim (`signoff/pending`). A converter microsecond costs about
-0.8 minutes of CPU on a quiet machine and about 2 with eight runs side by
-side, so most benches above run past 8 minutes of one core only under CI's
-load. By that ratio the wake bench (8.1 us) should take about 6.5 minutes
-on a quiet machine, while the logic power deck (15.7 minutes of CPU under
-load) is estimated at about 10, over the 8-minute budget; neither was timed
-on a quiet machine. `make overload` takes about 20 minutes of one core for
-each of its two corners under a partly loaded machine. `make modes`, `make
-comparator` and `make crossings` were last measured on the machine of
-f59da3b's CI run (about 15, 50 and 15 minutes).
+The whole `.ci/run` took 87 minutes on 8 cores (5195 s): 73.7 minutes for the
+spec check, 11.6 minutes for the faults, and the rest for the build, the
+measurement tests and the two drawn blocks' configurations. That is far over the 30-minute aim
+(`signoff/pending`). A converter microsecond costs about 0.8 minutes of CPU on
+a quiet machine and about 2 with eight runs side by side, so most benches
+above run past 8 minutes of one core only under CI's load. The logic power
+deck took 17.7 minutes of CPU under load and was not timed on a quiet
+machine. Outside CI, the cdac_dnl bench takes about 1.3 minutes of CPU a run
+(nominal, three corners) and about 1.5 minutes a sample under load,
+`make overload` about 20 minutes of one core for each of its two corners,
+and the comparator bench at slow and cold 4.8 minutes nominal and about 4
+minutes a mismatch sample under load, and the cdac bench 1.1 minutes. `make modes` and `make crossings` were
+last measured on the machine of f59da3b's CI run (about 15 and 15 minutes).
 
 ## Use
 
