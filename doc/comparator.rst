@@ -196,10 +196,12 @@ samples, and of the 20 that finished every figure, the swap trip points at
 +/-15 mV range), and at 1.0 V with 3.2 mV, against 2.05 and 2.91 mV with the
 stand-ins (run B) and a 3.5 mV budget. The main comparator's offsets in the
 same samples did not move (sigma 1.33 to 1.44 mV), and the swap decision took
-2.59 ns on average. The cause of the swap spread has not been found. Each
-trial of the search starts from the operating point with the followers and
-fs_iref in the bench, so a bias transient in the first nanoseconds is one
-candidate. The dc bench's mismatch samples, whose late sign-change frame
+2.59 ns on average. The cause of the swap spread has not been found. In
+sample 4, whose search ran out of range, hand runs of single trials at
+-10 and +10 mV (0.6 V common mode) show the bias line steady, and the
+strobe pulling both comparator gates down by about 100 mV within 0.5 ns,
+after which the pair decides the same way for both inputs, about 2.5 ns
+into the strobe. The dc bench's mismatch samples, whose late sign-change frame
 needs the swap decision, meet the code-error row. The item stands in
 ``signoff/pending``. The CDAC figures are the first from this bench with the
 real comparator, so there is no stand-in column.
