@@ -282,20 +282,19 @@ The kick's path through the sinks' bias line (fourth attempt at the kick)
    hot (kick bench on transistors, extracted followers and swap switches).
    Fast and hot rose from 0.062 LSB, and the start-up stays within 0.47 us.
 
-Tone agreement lost at slow and cold after the kick was cut
+Tone agreement lost at slow and cold
    In the clean-clone CI run of 90edb90 the tone bench at slow and cold gave
    53.32 / 58.49 dB on transistors and 56.36 / 60.73 dB from the model at the
    same instants, a 3.04 dB SNDR gap against the row's 1 dB (0.98 dB in the
-   run of d7ca7b2, with 53.67 / 58.41 and 54.65 / 59.65 dB). The model takes
-   the swap kick's excess from the kick deck, and with 4.8 pF on IBN that
-   excess fell from up to 0.17 mV to 0.07 mV, so the model lost most of its
-   kick error, while the transistors' SNDR did not rise. Every model code is
-   still within 1 LSB of the transistors' (rms 0.66 LSB). The earlier
-   agreement at slow and cold therefore leaned on a kick error that offset
-   another one. The gaps at typical and at fast and hot were traced to where
-   the offset frame's magnitude falls against the DAC word, and whether the
-   same holds here was not checked. Not fixed. The row stands in
-   ``signoff/pending``.
+   run of d7ca7b2, with 53.67 / 58.41 and 54.65 / 59.65 dB). The swap kick is
+   not the cause: the model rerun on the same run folder with the kick
+   deck's excess scaled by 0 and by 2.5 gives exactly the same codes and
+   56.36 dB, because the excess stays below 0.1 LSB. Every model code is
+   still within 1 LSB of the transistors' (rms 0.66 LSB, 0.68 before), so the
+   SNDR figures of a 64-sample noiseless record move by decibels when a few
+   codes change with the block parameters, as the open item on the tone's
+   sample count says. Which parameter moved the model's codes was not
+   found. Not fixed. The row stands in ``signoff/pending``.
 
 Tone bench over its CPU budget
    A chunk of eight samples after eight offset frames took 15.6 to 18.1

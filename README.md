@@ -231,10 +231,12 @@ noiseless.
 | ff_hot | 60.86, 66.19 | 57.30, 62.34 | 3.56 dB | 0.50, 1 |
 
 Every model code is within 1 LSB of the transistors' at every corner. At slow
-and cold the SNDR figures agreed within the row's 1 dB until IBN's capacitor
-cut the swap kick, which the model carries from its kick deck, so the model
-now reads 3.04 dB higher there (`signoff/pending`). At typical and at fast
-and hot the model reads lower. Without noise the offset frames all give one
+and cold the SNDR figures agreed within the row's 1 dB in the run of d7ca7b2,
+and in this version's run the model reads 3.04 dB higher there with the codes
+as close as before (rms 0.66 LSB), so a few codes moved. The swap kick's
+excess is not the cause, since scaling it by 0 or 2.5 in the model changes no
+code, and the parameter that moved them was not found (`signoff/pending`).
+At typical and at fast and hot the model reads lower. Without noise the offset frames all give one
 DAC word, so the offset estimate, and with it every code of the record, moves
 by a quarter LSB with where the offset frame's magnitude falls in its half-LSB
 bin. The model puts that point within 0.15 of the next word at typical and at
