@@ -1,23 +1,32 @@
 #!/usr/bin/env python3
 """Prints the FN, FP and DAC bit PWL sources of benches/cdac_dnl.sp, which are pasted into the deck."""
+import sys
+from pathlib import Path
 
-# frame magnitude (V) and the nine-bit codes it reads, one a strobe
-CYCLE = 15.625
-FIRST = 10.0
-FRAMES = [
-    (-0.086, [0, 1, 2, 3, 4, 7, 8, 15, 16, 16]),
-    (0.034, [31, 32, 63, 64, 127, 128, 128, 127, 64, 63]),
-    (0.327, [255, 256, 0, 511, 511, 0, 256, 255, 255, 255]),
-]
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-def fmt(t):
-    s = f"{t:.4f}".rstrip("0").rstrip(".")
-    return s + "n"
+from measure.cdac_dnl import CYCLE_S, FIRST_CYCLE_S, FRAME_CYCLES, FRAMES  # noqa: E402
+
+# magnitude of each frame (V), near the balance point of the codes it reads
+MAGNITUDES = (-0.086, 0.034, 0.327)
+
+# The deck sets a code on every odd cycle from 9 to 27, ten a frame, so the
+# measure's shorter frames hold their last code to the end.
+CODES_PER_FRAME = 10
+
+CYCLE_NS = CYCLE_S * 1e9
+FIRST_NS = FIRST_CYCLE_S * 1e9
+FRAME_NS = FRAME_CYCLES * CYCLE_NS
+
+
+def nanoseconds(time):
+    return f"{time:.4f}".rstrip("0").rstrip(".") + "n"
+
 
 def wrap(head, words, width=100):
     lines, line = [], head + " pwl("
-    for i, w in enumerate(words):
-        piece = w + (")" if i == len(words) - 1 else "")
+    for index, word in enumerate(words):
+        piece = word + (")" if index == len(words) - 1 else "")
         if len(line) + 1 + len(piece) > width:
             lines.append(line)
             line = "+ " + piece
@@ -26,36 +35,50 @@ def wrap(head, words, width=100):
     lines.append(line)
     return "\n".join(lines)
 
-def events():
-    out = []
-    for f, (_, codes) in enumerate(FRAMES):
-        base = FIRST + 500 * f
-        for s, code in enumerate(codes):
-            t = 0.0 if (f == 0 and s == 0) else base + CYCLE * (1 if s == 0 else 9 + 2 * s)
-            out.append((t, code))
-    return out
+
+def code_changes():
+    """(time in ns, code) of every code the DAC lines are set to."""
+    changes = []
+    for frame, codes in enumerate(FRAMES):
+        codes = list(codes) + [codes[-1]] * (CODES_PER_FRAME - len(codes))
+        start = FIRST_NS + FRAME_NS * frame
+        for slot, code in enumerate(codes):
+            if frame == 0 and slot == 0:
+                time = 0.0
+            else:
+                time = start + CYCLE_NS * (1 if slot == 0 else 9 + 2 * slot)
+            changes.append((time, code))
+    return changes
+
 
 def bit_pwl(bit):
-    ev = events()
-    level = lambda c: "{vdd}" if (c >> bit) & 1 else "0"
-    words = ["0", level(ev[0][1])]
-    cur = level(ev[0][1])
-    for t, c in ev[1:]:
-        new = level(c)
-        if new != cur:
-            words += [fmt(t), cur, fmt(t + 0.1), new]
-            cur = new
+    def level(code):
+        return "{vdd}" if (code >> bit) & 1 else "0"
+
+    changes = code_changes()
+    present = level(changes[0][1])
+    words = ["0", present]
+    for time, code in changes[1:]:
+        new = level(code)
+        if new != present:
+            words += [nanoseconds(time), present, nanoseconds(time + 0.1), new]
+            present = new
     return wrap(f"vdac{bit + 1} dac{bit + 1}_source 0", words)
 
-def mag_pwl(name, rest, sign):
-    words = ["0", f"{rest + sign * FRAMES[0][0] / 2:.4g}"]
-    for f in range(1, len(FRAMES)):
-        t = 460 + 500 * (f - 1)
-        words += [fmt(t), f"{rest + sign * FRAMES[f - 1][0] / 2:.4g}", fmt(t + 1), f"{rest + sign * FRAMES[f][0] / 2:.4g}"]
+
+def follower_pwl(name, rest, sign):
+    def volts(frame):
+        return f"{rest + sign * MAGNITUDES[frame] / 2:.4g}"
+
+    words = ["0", volts(0)]
+    for frame in range(1, len(MAGNITUDES)):
+        time = 460 + FRAME_NS * (frame - 1)
+        words += [nanoseconds(time), volts(frame - 1), nanoseconds(time + 1), volts(frame)]
     return wrap(f"v{name} {name}_source 0", words)
 
-print(mag_pwl("fn", 0.2, 1))
-print(mag_pwl("fp", 1.0, -1))
+
+print(follower_pwl("fn", 0.2, 1))
+print(follower_pwl("fp", 1.0, -1))
 print()
 for bit in range(8, -1, -1):
     print(bit_pwl(bit))
