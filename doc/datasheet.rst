@@ -152,8 +152,9 @@ frame, a burst of 1.1 to 1.5 pC that starts about 0.5 ns after TRK falls in
 the middle of cycle 8 and is 90% done within 3 ns, with a peak near 2 mA. The
 bit trials draw another 0.3 to 1.1 pC over the rest of the frame, so the mean
 current at 2 MS/s is about 15 uA. The first main comparator strobe follows
-the burst by 23.4 ns, and the search has no redundancy, so the reference must
-have recovered by then.
+the burst by 23.4 ns, and the search has no redundancy, so the droop that is
+left at that strobe (table below) lowers the MSB trial's weight (see CDAC
+linearity).
 
 VREF must be decoupled at the pin by at least 200 pF behind a source
 resistance of at most 100 Ohm, or by at least 1 nF behind at most 1 kOhm. A
@@ -365,6 +366,11 @@ CDAC linearity
 The CDAC is binary today. We measure its DNL at the major transitions of the
 magnitude search with the cdac_dnl bench, on transistors: fs_cdac with its
 bottom-plate switches and drivers, and the main comparator on the top plates.
+The table is for VREF from a stiff source (2 Ohm without decoupling, as in the
+cdac_dnl bench). Behind the 100 Ohm and 200 pF that the Reference section asks
+for, VREF is still low from the sampling burst at the first strobe. The MSB
+trial then sees a smaller weight than the later trials, and the search's 255
+to 256 transition lies lower than the table gives.
 Each of three frames samples a fixed magnitude and steps through the codes on
 either side of the transitions near it, and the top-plate difference is read
 0.3 ns before each strobe. A transition's DNL is its step over the LSB, less

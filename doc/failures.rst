@@ -141,6 +141,19 @@ Settle bench reference that skipped a conversion
    copies now run the same frames in step, and the reference gets its final
    input one frame early.
 
+DNL table without its reference network
+   The datasheet gave the binary CDAC's DNL from the cdac_dnl bench, which
+   feeds VREF through 2 Ohm without decoupling, and said that VREF must have
+   recovered by the first main comparator strobe. Behind the 100 Ohm and
+   200 pF that the datasheet asks for it has not: the droop in its reference
+   table is still there at that strobe, so the MSB trial weighs less than the
+   later trials and the search's 255 to 256 transition lies lower than the
+   table. The project's benches missed it because only the dc bench feeds
+   VREF through that network, and its eight DC inputs cannot resolve the step
+   at one code. The datasheet now says which source the table holds for and
+   what the droop left at the first strobe does. No project bench measures
+   the DNL behind that network.
+
 Converter
 ---------
 
